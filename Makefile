@@ -1,0 +1,63 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+CONFIG := signoff/sentrode.toml
+TYPICAL := tt_27C_3v3
+
+BLOCKS := levelshift vddsense interlock bias dac opamp outstage core hbridge sentrode
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
+
+.PHONY: all netlist cosim saves test pulse check clean
+
+all: netlist cosim saves
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so its netlist is searched for the marks it leaves
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | build/netlist
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@! grep -n 'IS MISSING\|\*\*FLOATING\|\bnet[0-9]' $@ || (rm -f $@; echo "$@: missing symbol or unnamed net"; exit 1)
+
+build/netlist build/cosim:
+	mkdir -p $@
+
+# sequencer for d_cosim, one build for each set of phase widths a bench runs
+cosim: build/cosim/sequencer_pulse.vvp build/cosim/sequencer_supply.vvp build/cosim/sequencer_startup.vvp
+
+build/cosim/sequencer_pulse.vvp: $(RTL) | build/cosim
+	iverilog -g2012 -s sequencer_cosim -o $@ $(RTL)
+
+build/cosim/sequencer_supply.vvp: $(RTL) | build/cosim
+	iverilog -g2012 -s sequencer_cosim -P sequencer_cosim.T_CATH=30 -P sequencer_cosim.T_ANOD=30 -o $@ $(RTL)
+
+build/cosim/sequencer_startup.vvp: $(RTL) | build/cosim
+	iverilog -g2012 -s sequencer_cosim -P sequencer_cosim.T_CATH=20 -P sequencer_cosim.T_ANOD=20 -o $@ $(RTL)
+
+# node lists for the benches that print the largest HV device voltages
+saves: build/save/pulse.inc build/save/startup.inc
+
+build/save/pulse.inc: benches/pulse.sp $(NETLISTS)
+	@mkdir -p build/save
+	$(PYTHON) -m sentrode.stress $< --saves 'i(vsense)' 'i(vddh)' 'i(vddl)' 'v(cath)' 'v(anod)' 'v(short)' 'v(e_act)' 'v(e_ret)' > $@
+
+build/save/startup.inc: benches/startup.sp $(NETLISTS)
+	@mkdir -p build/save
+	$(PYTHON) -m sentrode.stress $< --saves 'i(vsense)' 'i(vddh)' 'v(en)' 'v(cath)' 'v(vddl)' 'v(xdut.vdac)' 'v(code7)' 'v(e_act)' 'v(e_ret)' > $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# code-100 pulse at the typical corner, with its plot
+pulse: all
+	signoff sim $(CONFIG) pulse --corner $(TYPICAL)
+	$(PYTHON) -m sentrode.plot_pulse build/signoff/sentrode.sim.pulse/spec/pulse doc/pulse_typical.png
+
+check: all test
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,174 @@
+loop gain of the main and replica loops
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include ../build/netlist/bias.spice
+.include ../build/netlist/dac.spice
+.include ../build/netlist/core.spice
+.param vdd=3.3 vddl=1.2
+.csparam vlogic={vddl}
+.options method=gear reltol=1e-4
+
+* supplies and reference
+vddh vddh 0 {vdd}
+vlog vdd 0 {vddl}
+iref 0 iref 5u
+ven en_drive 0 {vddl}
+ren en_drive en 1k
+vpwr pwr_drive 0 {vdd}
+rpwr pwr_drive pwr_ok 1k
+
+* code bits, each through 1 kOhm
+vc0 code0_drive 0 0
+rc0 code0_drive code0 1k
+vc1 code1_drive 0 0
+rc1 code1_drive code1 1k
+vc2 code2_drive 0 0
+rc2 code2_drive code2 1k
+vc3 code3_drive 0 0
+rc3 code3_drive code3 1k
+vc4 code4_drive 0 0
+rc4 code4_drive code4 1k
+vc5 code5_drive 0 0
+rc5 code5_drive code5 1k
+vc6 code6_drive 0 0
+rc6 code6_drive code6 1k
+vc7 code7_drive 0 0
+rc7 code7_drive code7 1k
+
+xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 bias
+xdac code0 code1 code2 code3 code4 code5 code6 code7 ib_dac enh vdac vdd vddh 0 dac
+
+* The core is instantiated here as its parts, wired exactly as in core.sch, because each loop is
+* broken at an op-amp output and core has no element there that a probe could take the place of.
+xmain vset x vg2a ib_main enh vddh 0 opamp
+xservo vset y vgrca ib_servo enh vddh 0 opamp
+xout sink vg2 x vdac vgrc y 0 vddh outstage
+xmep enb enh vddh vddh sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+xmen enb enh 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+xmoff vdac enb 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
+xcx x 0 cparasitic C=50f
+xcy y 0 cparasitic C=30f
+xcvg2 vg2 0 cparasitic C=30f
+xcvgrc vgrc 0 cparasitic C=30f
+xcvdac vdac 0 cparasitic C=50f
+
+* Tian's probes: a series voltage and a shunt current injection at each op-amp output, one at a time
+vprobe_main vg2 vg2a dc 0 ac 0
+iprobe_main 0 vg2 dc 0 ac 0
+vprobe_servo vgrc vgrca dc 0 ac 0
+iprobe_servo 0 vgrc dc 0 ac 0
+
+vsink sink 0 1.5
+
+.control
+set num_threads=1
+let vhigh = vlogic
+
+* code 1
+alter vc0 dc = $&vhigh
+alter vc1 dc = 0
+alter vc2 dc = 0
+alter vc3 dc = 0
+alter vc4 dc = 0
+alter vc5 dc = 0
+alter vc6 dc = 0
+alter vc7 dc = 0
+
+* main loop
+alter @vprobe_main[acmag] = 1
+ac dec 10 10 100meg
+set voltage_plot = $curplot
+let tv = -v(vg2a)/v(vg2)
+alter @vprobe_main[acmag] = 0
+alter @iprobe_main[acmag] = 1
+ac dec 10 10 100meg
+alter @iprobe_main[acmag] = 0
+let ti = i(vprobe_main)/(1 - i(vprobe_main))
+let tv = {$voltage_plot}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tphase = 180/pi*cph(t)
+meas ac fc_main_1 when tmag=1 fall=1
+meas ac phase_main_1 find tphase at=fc_main_1
+let pm_code1_deg = 180 + phase_main_1
+let fc_mhz = fc_main_1/1e6
+echo "pm_code1_deg = $&pm_code1_deg"
+echo "fc_code1_mhz = $&fc_mhz"
+
+* servo loop
+alter @vprobe_servo[acmag] = 1
+ac dec 10 10 100meg
+set voltage_plot = $curplot
+let tv = -v(vgrca)/v(vgrc)
+alter @vprobe_servo[acmag] = 0
+alter @iprobe_servo[acmag] = 1
+ac dec 10 10 100meg
+alter @iprobe_servo[acmag] = 0
+let ti = i(vprobe_servo)/(1 - i(vprobe_servo))
+let tv = {$voltage_plot}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tphase = 180/pi*cph(t)
+meas ac fc_servo_1 when tmag=1 fall=1
+meas ac phase_servo_1 find tphase at=fc_servo_1
+let replica_pm_code1_deg = 180 + phase_servo_1
+let fc_mhz = fc_servo_1/1e6
+echo "replica_pm_code1_deg = $&replica_pm_code1_deg"
+echo "replica_fc_code1_mhz = $&fc_mhz"
+
+* code 255
+alter vc0 dc = $&vhigh
+alter vc1 dc = $&vhigh
+alter vc2 dc = $&vhigh
+alter vc3 dc = $&vhigh
+alter vc4 dc = $&vhigh
+alter vc5 dc = $&vhigh
+alter vc6 dc = $&vhigh
+alter vc7 dc = $&vhigh
+
+* main loop
+alter @vprobe_main[acmag] = 1
+ac dec 10 10 100meg
+set voltage_plot = $curplot
+let tv = -v(vg2a)/v(vg2)
+alter @vprobe_main[acmag] = 0
+alter @iprobe_main[acmag] = 1
+ac dec 10 10 100meg
+alter @iprobe_main[acmag] = 0
+let ti = i(vprobe_main)/(1 - i(vprobe_main))
+let tv = {$voltage_plot}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tphase = 180/pi*cph(t)
+meas ac fc_main_255 when tmag=1 fall=1
+meas ac phase_main_255 find tphase at=fc_main_255
+let pm_code255_deg = 180 + phase_main_255
+let fc_mhz = fc_main_255/1e6
+echo "pm_code255_deg = $&pm_code255_deg"
+echo "fc_code255_mhz = $&fc_mhz"
+
+* servo loop
+alter @vprobe_servo[acmag] = 1
+ac dec 10 10 100meg
+set voltage_plot = $curplot
+let tv = -v(vgrca)/v(vgrc)
+alter @vprobe_servo[acmag] = 0
+alter @iprobe_servo[acmag] = 1
+ac dec 10 10 100meg
+alter @iprobe_servo[acmag] = 0
+let ti = i(vprobe_servo)/(1 - i(vprobe_servo))
+let tv = {$voltage_plot}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tphase = 180/pi*cph(t)
+meas ac fc_servo_255 when tmag=1 fall=1
+meas ac phase_servo_255 find tphase at=fc_servo_255
+let replica_pm_code255_deg = 180 + phase_servo_255
+let fc_mhz = fc_servo_255/1e6
+echo "replica_pm_code255_deg = $&replica_pm_code255_deg"
+echo "replica_fc_code255_mhz = $&fc_mhz"
+.endc
+.end

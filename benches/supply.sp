@@ -1,0 +1,42 @@
+* sentrode supply current at code 255 during a cathodic phase
+
+.param vdd=3.3 vddl=1.2
+.options method=gear reltol=1e-4
+
+.include ../build/netlist/sentrode.spice
+.include sequencer_drive.inc
+
+vddh vddh 0 pwl(0 0 2u {vdd})
+vddl vddl 0 pwl(0 0 2u {vddl})
+vbuffer vbuffer 0 pwl(0 0 2u {vddl})
+iref vddh iref 5u
+
+vclock clock_source 0 pulse(0 {vddl} 500n 5n 5n 495n 1u)
+vreset reset_source 0 pwl(0 0 4.2u 0 4.205u {vddl})
+vtrig trig_source 0 pwl(0 0 12u 0 12.005u {vddl} 13u {vddl} 13.005u 0)
+ven en_source 0 pwl(0 0 2u {vddl})
+.param code_in=255
+.include code_source.inc
+
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer_supply.vvp"]
+
+xdut vddh vddl 0 iref en code0 code1 code2 code3 code4 code5 code6 code7
++ cath anod dump short e_act e_ret sentrode
+
+* a lighter electrode keeps the full-scale current inside the compliance at 3.0 V
+relectrode e_act electrode_mid 400
+celectrode electrode_mid electrode_ret 100n
+vsense electrode_ret e_ret 0
+
+* cathodic phase from 20.5 to 50.5 us, settled over the last 20 us
+.control
+tran 50n 52u
+meas tran ivddh avg i(vddh) from=30u to=50u
+meas tran ivdd avg i(vddl) from=30u to=50u
+meas tran istim avg i(vsense) from=30u to=50u
+let iq_ua = 1e6 * (abs(ivddh) + abs(ivdd) - abs(istim))
+print iq_ua
+let stimulus_ma = 1e3 * abs(istim)
+print stimulus_ma
+.endc
+.end

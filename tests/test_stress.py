@@ -1,0 +1,91 @@
+import numpy as np
+import pytest
+
+from sentrode import rawfile, stress
+from sentrode.table import MeasureError
+
+NETLIST = """* two levels of HV devices
+.subckt leaf A B C
+XM1 A B C C sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+.ends
+.subckt top IN OUT VSS
+XM2 OUT IN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+x1 OUT MID VSS leaf
+XM3 MID IN OUT OUT sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+.ends
+xdut in out 0 top
+.end
+"""
+
+
+def write_raw(path, vectors, binary=True):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    table = np.column_stack([vectors[name] for name in names])
+    if binary:
+        path.write_bytes(("\n".join(lines + ["Binary:"]) + "\n").encode() + table.astype("<f8").tobytes())
+    else:
+        rows = [f" {index}\t" + "\n\t".join(f"{value:.9e}" for value in row) for index, row in enumerate(table)]
+        path.write_text("\n".join(lines + ["Values:"] + rows) + "\n")
+
+
+def waves(out_peak, mid_peak):
+    time = np.linspace(0, 1e-6, 11)
+    return {"time": time, "in": np.full(11, 1.0), "out": out_peak * np.sin(np.pi * time / 1e-6), "xdut.mid": np.full(11, mid_peak)}
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "deck.sp"
+    path.write_text(NETLIST)
+    return path
+
+
+def test_devices_are_found_through_the_hierarchy(netlist):
+    devices = stress.hv_devices(netlist, "xdut")
+    assert sorted(devices) == sorted([("xdut.xm2", "out", "in", "0"), ("xdut.x1.xm1", "out", "xdut.mid", "0"),
+                                      ("xdut.xm3", "xdut.mid", "in", "out")])
+
+
+@pytest.mark.parametrize("binary", [True, False])
+@pytest.mark.parametrize("out_peak, mid_peak, vds_device, vgs", [(3.0, 1.5, "xdut.xm2", (2.0, "xdut.xm3")),
+                                                                 (1.0, 3.2, "xdut.xm3", (3.2, "xdut.x1.xm1"))])
+def test_worst_device_in_either_order(tmp_path, netlist, binary, out_peak, mid_peak, vds_device, vgs):
+    raw = tmp_path / "run.raw"
+    write_raw(raw, waves(out_peak, mid_peak), binary)
+    found = stress.worst(stress.hv_devices(netlist, "xdut"), rawfile.read(raw))
+    assert found["vds"][1] == vds_device
+    assert found["vds"][0] == pytest.approx(max(out_peak, mid_peak), rel=1e-6)
+    # xm3 sees in against out, xm1 mid against ground
+    assert found["vgs"] == (pytest.approx(vgs[0]), vgs[1])
+
+
+def test_missing_node_fails(tmp_path, netlist):
+    raw = tmp_path / "run.raw"
+    vectors = waves(3.0, 1.5)
+    del vectors["xdut.mid"]
+    write_raw(raw, vectors)
+    with pytest.raises(MeasureError):
+        stress.worst(stress.hv_devices(netlist, "xdut"), rawfile.read(raw))
+
+
+def test_cut_raw_file_fails(tmp_path, netlist, capsys):
+    raw = tmp_path / "run.raw"
+    write_raw(raw, waves(3.0, 1.5))
+    raw.write_bytes(raw.read_bytes()[:-40])
+    assert stress.main([str(netlist), str(raw)]) == 1
+    assert "fewer stored" in capsys.readouterr().err
+
+
+def test_wrong_instance_fails(netlist):
+    with pytest.raises(MeasureError):
+        stress.hv_devices(netlist, "xnone")
+
+
+def test_save_cards_cover_every_terminal(netlist, capsys):
+    assert stress.main([str(netlist), "--saves", "i(vsense)"]) == 0
+    printed = capsys.readouterr().out.split("\n")
+    assert printed[0] == ".save i(vsense)"
+    assert sorted(printed[1:-1]) == [".save v(in)", ".save v(out)", ".save v(xdut.mid)"]
