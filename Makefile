@@ -9,9 +9,9 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all netlist cosim saves test pulse check clean
+.PHONY: all netlist cosim saves model test sequencer-bench sequencer-reset pulse check clean
 
-all: netlist cosim saves
+all: netlist cosim saves model
 
 netlist: $(NETLISTS)
 
@@ -36,6 +36,13 @@ build/cosim/sequencer_supply.vvp: $(RTL) | build/cosim
 build/cosim/sequencer_startup.vvp: $(RTL) | build/cosim
 	iverilog -g2012 -s sequencer_cosim -P sequencer_cosim.T_CATH=20 -P sequencer_cosim.T_ANOD=20 -o $@ $(RTL)
 
+# behavioural model of the sink
+model: build/model/sentrode_sink.osdi
+
+build/model/sentrode_sink.osdi: model/sentrode_sink.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # node lists for the benches that print the largest HV device voltages
 saves: build/save/pulse.inc build/save/startup.inc
 
@@ -46,6 +53,18 @@ build/save/pulse.inc: benches/pulse.sp $(NETLISTS)
 build/save/startup.inc: benches/startup.sp $(NETLISTS)
 	@mkdir -p build/save
 	$(PYTHON) -m sentrode.stress $< --saves 'i(vsense)' 'i(vddh)' 'v(en)' 'v(cath)' 'v(vddl)' 'v(xdut.vdac)' 'v(code7)' 'v(e_act)' 'v(e_ret)' > $@
+
+# self-checking RTL testbenches; vvp's exit code and the printed counts both count
+sequencer-bench: | build/tb
+	iverilog -g2012 -o build/tb/sequencer_tb.vvp rtl/sequencer.sv tb/sequencer_tb.sv
+	vvp -n build/tb/sequencer_tb.vvp
+
+sequencer-reset: | build/tb
+	iverilog -g2012 -o build/tb/sequencer_reset_tb.vvp rtl/sequencer.sv tb/sequencer_reset_tb.sv
+	vvp -n build/tb/sequencer_reset_tb.vvp
+
+build/tb:
+	mkdir -p $@
 
 test:
 	$(PYTHON) -m pytest -q tests

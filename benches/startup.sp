@@ -8,25 +8,26 @@
 .include ../build/save/startup.inc
 
 * one transient, since the co-simulation can't be reset between runs
-* 0 to 70 us: VDD, then VDDH, then EN and a pulse
-* 70 to 143 us: both down, VDDH, then VDD, then EN and a pulse
-* 145 to 204 us: a pulse with VDD lost from 160 to 170 us
-* 205 to 235 us: code 0, then 255 from 210 us, then 0 from 220 us
-vddh vddh 0 pwl(0 0 5u 0 7u {vdd} 70u {vdd} 72u 0 76u 0 78u {vdd})
-vddl vddl 0 pwl(0 0 1u 0 3u {vddl} 70u {vddl} 72u 0 80u 0 82u {vddl}
-+ 160u {vddl} 161u 0 170u 0 172u {vddl})
-vbuffer vbuffer 0 pwl(0 0 1u 0 3u {vddl} 70u {vddl} 72u 0 80u 0 82u {vddl})
+* 0 to 72 us: VDD, then VDDH, then EN and a pulse
+* 72 to 148 us: both down, VDDH, then VDD, then EN and a pulse
+* 150 to 209 us: a pulse with VDD lost from 165 to 175 us
+* 210 to 240 us: code 0, then 255 from 215 us, then 0 from 225 us
+vddh vddh 0 pwl(0 0 5u 0 7u {vdd} 73u {vdd} 75u 0 79u 0 81u {vdd})
+vddl vddl 0 pwl(0 0 1u 0 3u {vddl} 73u {vddl} 75u 0 83u 0 85u {vddl}
++ 165u {vddl} 166u 0 175u 0 177u {vddl})
+vbuffer vbuffer 0 pwl(0 0 1u 0 3u {vddl} 73u {vddl} 75u 0 83u 0 85u {vddl})
 iref vddh iref 5u
 
+* the sequencer leaves reset through four shorting cycles, so TRIG comes later
 vclock clock_source 0 pulse(0 {vddl} 500n 5n 5n 495n 1u)
-vreset reset_source 0 pwl(0 0 8.2u 0 8.205u {vddl} 69.2u {vddl} 69.205u 0 83.2u 0 83.205u {vddl})
-ven en_source 0 pwl(0 0 10u 0 10.005u {vddl} 69u {vddl} 69.005u 0 85u 0 85.005u {vddl})
-vtrig trig_source 0 pwl(0 0 10.2u 0 10.205u {vddl} 11.2u {vddl} 11.205u 0
-+ 85.2u 0 85.205u {vddl} 86.2u {vddl} 86.205u 0
-+ 145.2u 0 145.205u {vddl} 146.2u {vddl} 146.205u 0)
+vreset reset_source 0 pwl(0 0 8.2u 0 8.205u {vddl} 72.2u {vddl} 72.205u 0 86.2u 0 86.205u {vddl})
+ven en_source 0 pwl(0 0 12u 0 12.005u {vddl} 72u {vddl} 72.005u 0 90u 0 90.005u {vddl})
+vtrig trig_source 0 pwl(0 0 12.2u 0 12.205u {vddl} 13.2u {vddl} 13.205u 0
++ 90.2u 0 90.205u {vddl} 91.2u {vddl} 91.205u 0
++ 150.2u 0 150.205u {vddl} 151.2u {vddl} 151.205u 0)
 
 * code 100, then the step while idle
-.func code_wave(n, t) {t < 205u ? floor(100 / pow(2, n)) - 2 * floor(100 / pow(2, n + 1)) : (t >= 210u && t < 220u ? 1 : 0)}
+.func code_wave(n, t) {t < 210e-6 ? floor(100 / pow(2, n)) - 2 * floor(100 / pow(2, n + 1)) : (t >= 215e-6 && t < 225e-6 ? 1 : 0)}
 bcode0 code_source0 0 v = {vddl} * code_wave(0, time)
 bcode1 code_source1 0 v = {vddl} * code_wave(1, time)
 bcode2 code_source2 0 v = {vddl} * code_wave(2, time)
@@ -48,7 +49,7 @@ vsense electrode_ret e_ret 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 235u
+tran 50n 240u
 write startup.raw
 
 let current = i(vsense)

@@ -36,18 +36,18 @@ C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spic
 C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=DETECT}
 C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=VDDH}
 T {8/8: holds DETECT at VDDH on ramp} 1160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M5 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M5 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 0 {name=l19 lab=SENSED}
 C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=DETECT}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDDH}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=VDDH}
-T {0.3/4: long, low crossover current} 1460 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=M6 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.3/1: narrow, low crossover current} 1460 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=M6 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l23 lab=SENSED}
 C {lab_pin.sym} -20 220 0 0 {name=l24 lab=DETECT}
 C {lab_pin.sym} 20 250 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 20 220 0 0 {name=l26 lab=VSS}
-T {0.3/4: long, low crossover current} -40 270 0 0 0.2 0.2 {}
+T {0.3/1: narrow, low crossover current} -40 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 220 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 250 0 0 {name=l27 lab=PWR_OK_N}
 C {lab_pin.sym} 280 220 0 0 {name=l28 lab=SENSED}

@@ -1,0 +1,3 @@
+# fill cells go in before detailed routing, so that the router sees their rails
+filler_placement $::env(FILL_CELLS)
+check_placement

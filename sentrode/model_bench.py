@@ -1,0 +1,134 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from sentrode.table import MeasureError, report
+
+CODE_PINS = " ".join(f"code{bit}" for bit in range(8))
+
+
+def simulate(folder, name, body):
+    """Run one deck under the corner's header and the configured cells; return its 'name = value' lines."""
+    deck = folder / f"{name}.sp"
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    deck.write_text(f"* model bench: {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode or re.search(r"(?im)^\s*(error|.*simulation\(s\) aborted|.*timestep too small)", log):
+        raise MeasureError(f"{name}: ngspice failed, see {folder / name}.log")
+    return values(log, name)
+
+
+def values(log, name):
+    found = {}
+    for match in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", log):
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{name}: unreadable value {match[2]} of {match[1]}") from None
+    return found
+
+
+def need(found, name, key):
+    if key not in found:
+        raise MeasureError(f"{name}: no value of {key}")
+    return found[key]
+
+
+SUPPLIES = """vddh vddh 0 {vdd}
+vlogic vdd 0 {vddl}
+"""
+
+TRANSISTORS = SUPPLIES + """iref 0 iref 5u
+ven en 0 {vddl}
+vpower pwr_ok 0 {vdd}
+vcode code 0 {vddl}
+""" + "".join(f"rcode{bit} code code{bit} 1k\n" for bit in range(8)) + """xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 bias
+xdac """ + CODE_PINS + """ ib_dac enh vdac vdd vddh 0 dac
+xcore vdac sink vset ib_main ib_servo enh vddh 0 core
+vsink sink 0 1.5
+.nodeset v(vdac)=1.2 v(xcore.x)=0.08 v(xcore.y)=0.08
+.control
+dc vsink 1.0 2.0 0.5
+let current = -i(vsink)
+let i_fs = current[1]
+let rout = (1.0) / (current[2] - current[0])
+let v_dac = v(vdac)[1]
+print i_fs rout v_dac
+.endc
+"""
+
+UNIT = SUPPLIES + """iib ib 0 5u
+venable enh 0 {vdd}
+vone code0 0 {vddl}
+""" + "".join(f"vzero{bit} code{bit} 0 0\n" for bit in range(1, 8)) + """xdac """ + CODE_PINS + """ ib enh out vdd vddh 0 dac
+vout out 0 1.0
+.control
+op
+let i_unit = abs(i(vout))
+print i_unit
+.endc
+"""
+
+# MRC and M2 are held off, so each source carries its own branch of the array
+RATIO = SUPPLIES + """vgate vdac 0 {v_dac}
+vx x 0 80m
+vy y 0 80m
+vsink sink 0 1.5
+vmain vg2 0 0
+vservo vgrc 0 0
+xout sink vg2 x vdac vgrc y 0 vddh outstage
+.control
+op
+let ratio = i(vx) / i(vy)
+print ratio
+.endc
+"""
+
+MODEL = SUPPLIES + """.model sink_model sentrode_sink i_unit={i_unit} ratio={ratio} rout={rout}
+vcode code 0 {vddl}
+nsink sink 0 code code code code code code code code sink_model
+vsink sink 0 1.5
+.control
+pre_osdi {osdi}
+op
+let i_model = -i(vsink)
+print i_model
+.endc
+"""
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    osdi = Path("build/model/sentrode_sink.osdi").resolve()
+    try:
+        if not osdi.is_file():
+            raise MeasureError(f"{osdi}: the compiled model is missing")
+        whole = simulate(folder, "transistors", TRANSISTORS)
+        i_fs, rout, v_dac = (need(whole, "transistors", key) for key in ("i_fs", "rout", "v_dac"))
+        i_unit = need(simulate(folder, "unit", UNIT), "unit", "i_unit")
+        ratio = need(simulate(folder, "ratio", RATIO.replace("{v_dac}", f"{v_dac:.6g}")), "ratio", "ratio")
+        body = MODEL.format(i_unit=f"{i_unit:.6e}", ratio=f"{ratio:.6g}", rout=f"{abs(rout):.6e}", osdi=osdi, vdd="{vdd}", vddl="{vddl}")
+        i_model = need(simulate(folder, "model", body), "model", "i_model")
+        if i_fs <= 0:
+            raise MeasureError("no full-scale current in the transistors")
+        report({
+            "agreement_pct": abs(i_model - i_fs) / i_fs * 100,
+            "fs_transistors_ma": i_fs * 1e3,
+            "fs_model_ma": i_model * 1e3,
+            "i_unit_na": i_unit * 1e9,
+            "ratio": ratio,
+            "rout_mohm": abs(rout) * 1e-6,
+        })
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
