@@ -9,7 +9,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all netlist cosim saves model test sequencer-bench sequencer-reset pulse check clean
+.PHONY: all netlist cosim saves model test sequencer-bench sequencer-reset flow pulse check clean
 
 all: netlist cosim saves model
 
@@ -27,13 +27,13 @@ build/netlist build/cosim:
 # sequencer for d_cosim, one build for each set of phase widths a bench runs
 cosim: build/cosim/sequencer_pulse.vvp build/cosim/sequencer_supply.vvp build/cosim/sequencer_startup.vvp
 
-build/cosim/sequencer_pulse.vvp: $(RTL) | build/cosim
+build/cosim/sequencer_pulse.vvp: $(RTL) Makefile | build/cosim
 	iverilog -g2012 -s sequencer_cosim -o $@ $(RTL)
 
-build/cosim/sequencer_supply.vvp: $(RTL) | build/cosim
+build/cosim/sequencer_supply.vvp: $(RTL) Makefile | build/cosim
 	iverilog -g2012 -s sequencer_cosim -P sequencer_cosim.T_CATH=30 -P sequencer_cosim.T_ANOD=30 -o $@ $(RTL)
 
-build/cosim/sequencer_startup.vvp: $(RTL) | build/cosim
+build/cosim/sequencer_startup.vvp: $(RTL) Makefile | build/cosim
 	iverilog -g2012 -s sequencer_cosim -P sequencer_cosim.T_CATH=20 -P sequencer_cosim.T_ANOD=20 -o $@ $(RTL)
 
 # behavioural model of the sink
@@ -65,6 +65,10 @@ sequencer-reset: | build/tb
 
 build/tb:
 	mkdir -p $@
+
+# the sequencer through the kit's OpenROAD flow, timed at its slow and fast corners
+flow:
+	flow/run.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

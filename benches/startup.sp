@@ -58,7 +58,8 @@ let cath = v(cath)
 let vdd = v(vddl)
 let vdac = v(xdut.vdac)
 let code7 = v(code7)
-wrdata startup.txt current en cath vdd vdac code7
+let supply = -i(vddh)
+wrdata startup.txt current en cath vdd vdac code7 supply
 
 let vddh_current = -1000 * i(vddh)
 meas tran peak_vddh_ma max vddh_current

@@ -8,21 +8,22 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sequencer.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA = 1
 
 # corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.1
 
 # floorplan
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
-export PLACE_DENSITY = 0.45
+export DIE_AREA = 0 0 150 150
+export CORE_AREA = 20 20 130 130
+export PLACE_DENSITY = 0.46
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 
-# clock tree; the Liberty fanout limit of 8 holds on the clock too
+# clock tree, held to the Liberty fanout limit of 8 like any net
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 

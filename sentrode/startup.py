@@ -57,13 +57,13 @@ def cut(table, start, stop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="start-up figures of the whole circuit")
-    parser.add_argument("table", help="wrdata table with time, current, en, cath, vdd, vdac and code7")
+    parser.add_argument("table", help="wrdata table with time, current, en, cath, vdd, vdac, code7 and supply (VDDH current)")
     parser.add_argument("--ramp", nargs="+", required=True, type=span, help="time spans in us, one per supply order")
     parser.add_argument("--loss", required=True, type=span, help="time span in us with VDD lost mid-phase")
     parser.add_argument("--step", required=True, type=span, help="time span in us with code 0 to 255 and back")
     args = parser.parse_args(argv)
     try:
-        whole = read(args.table, ["time", "current", "en", "cath", "vdd", "vdac", "code7"])
+        whole = read(args.table, ["time", "current", "en", "cath", "vdd", "vdac", "code7", "supply"])
         readies, charges = [], []
         for start, stop in args.ramp:
             table = cut(whole, start, stop)
@@ -71,11 +71,11 @@ def main(argv=None):
             readies.append(ready)
             charges.append(charge)
 
+        # with VDD gone the shorts discharge the electrode, which is wanted; the sink must draw nothing
         table = cut(whole, *args.loss)
         lost = first_after(crossings(table["time"], table["vdd"], False), table["time"][0], "loss of VDD")
-        t, i = window(table["time"], table["current"], lost, table["time"][-1])
-        after_loss = trapezoid(i, t)
-        residual = np.max(np.abs(i[t >= t[-1] - 2e-6]))
+        t, supply = window(table["time"], table["supply"], lost + 2e-6, table["time"][-1])
+        without_vdd = trapezoid(supply, t) / (t[-1] - t[0])
 
         table = cut(whole, *args.step)
         rise, fall = step_time(table["time"], table["vdac"], table["code7"], 0.01)
@@ -83,8 +83,7 @@ def main(argv=None):
         report({
             "ready_us": max(readies) * 1e6,
             "powerup_charge_pc": max(charges, key=abs) * 1e12,
-            "vdd_loss_charge_pc": after_loss * 1e12,
-            "vdd_loss_residual_ua": residual * 1e6,
+            "vddh_without_vdd_ua": without_vdd * 1e6,
             "code_up_us": rise * 1e6,
             "code_down_us": fall * 1e6,
         })

@@ -26,10 +26,11 @@ def whole(tau_first, tau_second):
     vdd = np.where((time >= 260e-6) & (time < 280e-6), 0.0, 1.2)
     # current held 5 us after VDD is lost, then cut
     current = np.where((time >= 250e-6) & (time < 265e-6), -1e-3, np.where((time >= 265e-6) & (time < 282e-6), 0.0, current))
+    supply = np.where((time >= 260e-6) & (time < 280e-6), 4e-6, 150e-6)
     code7 = np.where((time >= 350e-6) & (time < 370e-6), 1.2, 0.0)
     vdac = np.where(time < 350e-6, 0.5, np.where(time < 370e-6, 0.5 + 0.9 * (1 - np.exp(-np.clip(time - 350e-6, 0, None) / 0.3e-6)),
                                                    0.5 + 0.9 * np.exp(-np.clip(time - 370e-6, 0, None) / 1e-6)))
-    return {"time": time, "current": current, "en": enable, "cath": cath, "vdd": vdd, "vdac": vdac, "code7": code7}
+    return {"time": time, "current": current, "en": enable, "cath": cath, "vdd": vdd, "vdac": vdac, "code7": code7, "supply": supply}
 
 
 def run(tmp_path, capsys, table):
@@ -48,10 +49,9 @@ def test_ready_is_the_slower_supply_order(tmp_path, capsys, first, second):
     assert figures["ready_us"] == pytest.approx(9 + 0.5 * math.log(100), abs=0.02)
 
 
-def test_charge_after_vdd_loss(tmp_path, capsys):
+def test_supply_without_vdd(tmp_path, capsys):
     code, figures = run(tmp_path, capsys, whole(0.2e-6, 0.2e-6))
-    assert figures["vdd_loss_charge_pc"] == pytest.approx(-5000, rel=0.01)
-    assert figures["vdd_loss_residual_ua"] == pytest.approx(0, abs=1e-6)
+    assert figures["vddh_without_vdd_ua"] == pytest.approx(4.0, rel=0.01)
 
 
 def test_code_step_settling(tmp_path, capsys):

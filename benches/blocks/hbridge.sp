@@ -84,8 +84,8 @@ VLOAD LOAD_METER ACT_S 0
 .meas tran pwr_ok_on_vdd find v(VDD) when v(PWR_OK)={vddh/2} rise=1
 .meas tran pwr_ok_off_vdd find v(VDD) when v(PWR_OK)={vddh/2} fall=1
 .meas tran pwr_ok_powerup_max_v max v(PWR_OK) from=0 to=15u
-.meas tran t_vdd_lost trig v(VDD) val=0.6 fall=1 targ v(PWR_OK) val={vddh/2} fall=1
-.meas tran t_pwr_ok_drop_ns param='t_vdd_lost*1e9'
+.meas tran t_safe trig v(PWR_OK) val={vddh/2} fall=1 targ v(x1.gate_short_act) val={vddh/2} rise=1 td=110u
+.meas tran t_safe_ns param='t_safe*1e9'
 .meas tran pwr_ok_vdd_lost_v find v(PWR_OK) at=124u
 .meas tran i_vddh_vdd_lost avg i(VMAIN) from=120u to=124u
 .meas tran i_vddh_vdd_lost_ua param='abs(i_vddh_vdd_lost)*1e6'
