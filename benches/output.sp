@@ -36,8 +36,6 @@ xcore vdac sink vset ib_main ib_servo enh vddh 0 core
 
 vsink sink 0 1.5
 
-.nodeset v(vdac)=1.2 v(xcore.x)=0.08 v(xcore.y)=0.08 v(xcore.vg2)=1 v(xcore.vgrc)=1
-
 .control
 set num_threads=1
 save v(sink) i(vsink)

@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {main: holds X at VSET} -60 -555 0 0 0.2 0.2 {}
-T {servo: holds Y at VSET} -60 -255 0 0 0.2 0.2 {}
-T {1/0.5: inverter} 940 -555 0 0 0.2 0.2 {}
-T {1/0.6} 940 -405 0 0 0.2 0.2 {}
-T {2/0.6: sink off while disabled} 940 -205 0 0 0.2 0.2 {}
-T {50f: X wire} 1140 -355 0 0 0.2 0.2 {}
-T {30f: Y wire} 1290 -355 0 0 0.2 0.2 {}
-T {30f: VG2 wire} 1440 -355 0 0 0.2 0.2 {}
-T {30f: VGRC wire} 1590 -355 0 0 0.2 0.2 {}
-T {50f: VDAC wire} 1740 -355 0 0 0.2 0.2 {}
+T {main: holds X at VSET} -60 -560 0 0 0.18 0.18 {}
+T {servo: holds Y at VSET} -60 -260 0 0 0.18 0.18 {}
+T {1/0.5: inverter} 1480 -560 0 0 0.18 0.18 {}
+T {1/0.6: inverter} 1480 -410 0 0 0.18 0.18 {}
+T {2/0.6: sink off while disabled} 1480 -210 0 0 0.18 0.18 {}
+T {50f: X wire} 1940 -360 0 0 0.18 0.18 {}
+T {30f: Y wire} 2090 -360 0 0 0.18 0.18 {}
+T {30f: VG2 wire} 2240 -360 0 0 0.18 0.18 {}
+T {30f: VGRC wire} 2390 -360 0 0 0.18 0.18 {}
+T {50f: VDAC wire} 2540 -360 0 0 0.18 0.18 {}
 C {iopin.sym} -600 -700 0 0 {name=p1 lab=VDAC}
 C {iopin.sym} -600 -670 0 0 {name=p2 lab=SINK}
 C {ipin.sym} -600 -640 0 0 {name=p3 lab=VSET}
@@ -47,33 +47,33 @@ C {lab_pin.sym} 420 -380 0 0 {name=l27 lab=VGRC}
 C {lab_pin.sym} 580 -340 2 0 {name=l28 lab=Y}
 C {lab_pin.sym} 580 -320 2 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 580 -300 2 0 {name=l30 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -500 0 0 {name=MEP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -470 2 0 {name=l31 lab=ENB}
-C {lab_pin.sym} 880 -500 0 0 {name=l32 lab=ENH}
-C {lab_pin.sym} 920 -530 2 0 {name=l33 lab=VDDH}
-C {lab_pin.sym} 920 -500 2 0 {name=l34 lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -350 0 0 {name=MEN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -380 2 0 {name=l35 lab=ENB}
-C {lab_pin.sym} 880 -350 0 0 {name=l36 lab=ENH}
-C {lab_pin.sym} 920 -320 2 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 920 -350 2 0 {name=l38 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -150 0 0 {name=MOFF l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -180 2 0 {name=l39 lab=VDAC}
-C {lab_pin.sym} 880 -150 0 0 {name=l40 lab=ENB}
-C {lab_pin.sym} 920 -120 2 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 920 -150 2 0 {name=l42 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 -300 0 0 {name=CX model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1100 -330 0 0 {name=l43 lab=X}
-C {lab_pin.sym} 1100 -270 2 0 {name=l44 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1250 -300 0 0 {name=CY model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1250 -330 0 0 {name=l45 lab=Y}
-C {lab_pin.sym} 1250 -270 2 0 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 -300 0 0 {name=CVG2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1400 -330 0 0 {name=l47 lab=VG2}
-C {lab_pin.sym} 1400 -270 2 0 {name=l48 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1550 -300 0 0 {name=CVGRC model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1550 -330 0 0 {name=l49 lab=VGRC}
-C {lab_pin.sym} 1550 -270 2 0 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 -300 0 0 {name=CVDAC model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1700 -330 0 0 {name=l51 lab=VDAC}
-C {lab_pin.sym} 1700 -270 2 0 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -500 0 0 {name=MEP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -470 2 0 {name=l31 lab=ENB}
+C {lab_pin.sym} 1420 -500 0 0 {name=l32 lab=ENH}
+C {lab_pin.sym} 1460 -530 2 0 {name=l33 lab=VDDH}
+C {lab_pin.sym} 1460 -500 2 0 {name=l34 lab=VDDH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -350 0 0 {name=MEN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -380 2 0 {name=l35 lab=ENB}
+C {lab_pin.sym} 1420 -350 0 0 {name=l36 lab=ENH}
+C {lab_pin.sym} 1460 -320 2 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 1460 -350 2 0 {name=l38 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -150 0 0 {name=MOFF l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -180 2 0 {name=l39 lab=VDAC}
+C {lab_pin.sym} 1420 -150 0 0 {name=l40 lab=ENB}
+C {lab_pin.sym} 1460 -120 2 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 1460 -150 2 0 {name=l42 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 -300 0 0 {name=CX model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1900 -330 0 0 {name=l43 lab=X}
+C {lab_pin.sym} 1900 -270 2 0 {name=l44 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2050 -300 0 0 {name=CY model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2050 -330 0 0 {name=l45 lab=Y}
+C {lab_pin.sym} 2050 -270 2 0 {name=l46 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2200 -300 0 0 {name=CVG2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2200 -330 0 0 {name=l47 lab=VG2}
+C {lab_pin.sym} 2200 -270 2 0 {name=l48 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2350 -300 0 0 {name=CVGRC model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2350 -330 0 0 {name=l49 lab=VGRC}
+C {lab_pin.sym} 2350 -270 2 0 {name=l50 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 -300 0 0 {name=CVDAC model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2500 -330 0 0 {name=l51 lab=VDAC}
+C {lab_pin.sym} 2500 -270 2 0 {name=l52 lab=VSS}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {1280/4 ng=100: 100 units of 12.8/4, R_M1 31 Ohm at code 255; one instance, so one draw for the summed area} 40 -255 0 0 0.2 0.2 {}
+T {1280/4 ng=100: 100 units of 12.8/4, 31 Ohm at code 255. one device with fingers, whose mismatch draw scales with the whole area as 100 unit draws would} 40 -255 0 0 0.2 0.2 {}
 T {12.8/4: M1 unit, replica is 2 of 100} 440 -255 0 0 0.2 0.2 {}
 T {12.8/4: second unit, own mismatch draw} 640 -255 0 0 0.2 0.2 {}
 T {300/0.6 ng=50: V_DSAT near 0.25 V at 2.55 mA} 40 -555 0 0 0.2 0.2 {}

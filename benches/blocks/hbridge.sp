@@ -5,7 +5,8 @@ hbridge sequence, switch resistance, interlocks and power loss
 .include ../../build/netlist/hbridge.spice
 .param vddh=3.3 vdd=1.2
 .temp 27
-.options method=gear reltol=1e-4
+* sub-nA currents in the detector and in a slowly flipping shifter need a tighter abstol
+.options method=gear reltol=1e-4 abstol=1e-14
 
 * VDDH up with VDD absent, then VDD up, then VDD lost mid-cathodic at 110 us
 VH VDDH 0 pwl(0 0 10u {vddh})
