@@ -45,7 +45,7 @@ def make(path, incl="../build/netlist"):
 .include {incl}/core.spice
 .param vdd=3.3 vddl=1.2
 .csparam vlogic={{vddl}}
-.options method=trap reltol=1e-4 trtol=100 gmin=1e-11
+.options method=gear reltol=1e-4 gmin=1e-11
 
 * supplies and reference
 vddh vddh 0 {{vdd}}
@@ -60,7 +60,8 @@ rpwr pwr_drive pwr_ok 1k
 * replica's gate pole falls with the code. The end of each hold is within 0.03 LSB of the operating
 * point. A DC sweep or an operating point per code is not used: once a DAC bit switches, Newton no
 * longer converges from the last solution and every code falls back to gmin stepping (4 s a code).
-* Only the settled ends are sampled, so the trapezoidal rule runs with a loose truncation tolerance.
+* Gear integration is used, since with the trapezoidal rule some corners and mismatch samples
+* stopped on a timestep too small in M2's isolbox diodes.
 * At ff the transient stopped on a timestep too small in the isolbox diodes of M2 until gmin was raised
 * to 10 pS; that leaks about 35 pA into X, far below the LSB.
 """]

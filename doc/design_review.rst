@@ -35,7 +35,7 @@ that run is not built yet.
      - M2 and MRC sit in isolated p-wells with body tied to source, so the
        avalanche current returns through M1 and is regulated.
      - row rout at every corner (output bench to 2.5 V), and the planted fault
-       that ties M2's body to VSS
+       that ties M2's body to VSS, which brings Rout to 0.13 MOhm at tt
    * - R3
      - VDD lost mid-phase, or VDDH up before VDD, leaves the cross-coupled
        level shifters in their last or a random state. The sink can keep
@@ -108,4 +108,5 @@ that run is not built yet.
      - wastes supply
      - The interlock holds DUMP only while CATH or ANOD is asserted. Otherwise
        DUMP follows its own command.
-     - hbridge block bench (dump current in IDLE after the SHORT state)
+     - the project's own row idle_supply: current from both supplies in IDLE
+       after a code-100 pulse, at most 200 uA at every corner (pulse bench)

@@ -51,18 +51,18 @@ C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=GATE_SHORT_RET}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
 T {40/0.6: discharges 100 nF in 1 us} 1460 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=M7 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=M7 l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l25 lab=DUMP_SOURCE}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=GATE_DUMP}
 C {lab_pin.sym} 20 190 0 0 {name=l27 lab=VDDH}
 C {lab_pin.sym} 20 220 0 0 {name=l28 lab=VDDH}
-T {20/0.5: small drop at 2.55 mA} -40 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 220 0 0 {name=M8 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {100/0.5: 0.1 V at 2.55 mA ss 85 C} -40 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 220 0 0 {name=M8 l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 250 0 0 {name=l29 lab=SINK}
 C {lab_pin.sym} 280 220 0 0 {name=l30 lab=SINK}
 C {lab_pin.sym} 320 190 0 0 {name=l31 lab=DUMP_SOURCE}
 C {lab_pin.sym} 320 220 0 0 {name=l32 lab=VDDH}
-T {20/0.5: diode holds SINK near 2 V} 260 270 0 0 0.2 0.2 {}
+T {100/0.5: SINK 1.0 V at 2.55 mA ss, 2.4 V at 1 mA ff} 260 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 220 0 0 {name=C1 model=cparasitic C=200f spiceprefix=X}
 C {lab_pin.sym} 600 190 0 0 {name=l33 lab=E_ACT}
 C {lab_pin.sym} 600 250 0 0 {name=l34 lab=VSS}

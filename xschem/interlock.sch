@@ -536,18 +536,18 @@ C {lab_pin.sym} 1480 2200 0 0 {name=l342 lab=DUMP_ON_N}
 C {lab_pin.sym} 1520 2230 0 0 {name=l343 lab=VSS}
 C {lab_pin.sym} 1520 2200 0 0 {name=l344 lab=VSS}
 T {0.5/0.6: logic} 1460 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2200 0 0 {name=M87 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2200 0 0 {name=M87 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2230 0 0 {name=l345 lab=GATE_DUMP}
 C {lab_pin.sym} 1780 2200 0 0 {name=l346 lab=DUMP_ON}
 C {lab_pin.sym} 1820 2170 0 0 {name=l347 lab=VDDH}
 C {lab_pin.sym} 1820 2200 0 0 {name=l348 lab=VDDH}
-T {0.5/2: dump on fast, off in 20 ns} 1760 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2200 0 0 {name=M88 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1/2: dump on fast, off in 30 ns} 1760 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2200 0 0 {name=M88 l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 2170 0 0 {name=l349 lab=GATE_DUMP}
 C {lab_pin.sym} 2080 2200 0 0 {name=l350 lab=DUMP_ON}
 C {lab_pin.sym} 2120 2230 0 0 {name=l351 lab=VSS}
 C {lab_pin.sym} 2120 2200 0 0 {name=l352 lab=VSS}
-T {2/0.6: dump on fast, off in 20 ns} 2060 2250 0 0 0.2 0.2 {}
+T {3/0.6: dump on fast, off in 30 ns} 2060 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2420 0 0 {name=M89 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2450 0 0 {name=l353 lab=DUMP_CONDUCTS}
 C {lab_pin.sym} -20 2420 0 0 {name=l354 lab=GATE_DUMP}

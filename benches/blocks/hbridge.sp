@@ -53,7 +53,7 @@ VLOAD LOAD_METER ACT_S 0
 .save v(x1.gate_short_act) v(x1.gate_short_ret)
 .save v(xs.gate_high_act) v(xs.gate_high_ret) v(xs.gate_short_act) v(xs.gate_short_ret)
 .save v(xs.gate_low_act) v(xs.gate_low_ret) v(ACT_S) v(RET_S) i(VLOAD)
-.tran 20n 125u
+.tran 10n 125u
 
 .meas tran v_cath_act find v(ACT_S) at=50u
 .meas tran v_cath_ret find v(RET_S) at=50u

@@ -27,7 +27,51 @@ through the cathodic and anodic phases and shorts the electrode between pulses.
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic netlists (bias, dac, core and hbridge on
+transistors, the sequencer in Icarus under ngspice's d_cosim), none from an
+extracted layout, since nothing is drawn yet. The rows were run by `signoff run
+signoff/sentrode.toml` on 2026-12-20, one revision before this one. That run was
+stopped before the start-up bench finished at ss. The INL figures come from
+`signoff sim signoff/sentrode.toml linearity` runs of the same day, at tt and ss
+with the trapezoidal rule and at ff with Gear integration, which the linearity
+bench now uses throughout. The CI run of this revision prints every figure
+again. Settling, charge and the function rows run at VDDH = 3.0 V at every
+corner.
+
+| row | limit | tt 27 C | ss -20 C | ff 85 C |
+|---|---|---|---|---|
+| rout (MOhm) | >= 1 | 26.2 | 37.6 | 9.9 |
+| compliance (%) | <= 1 | 0.0011 | 0.0008 | 0.0027 |
+| full_scale (%, stretch) | <= 10 | 0.002 | 0.000 | 0.006 |
+| inl (LSB) | <= 2 | 0.020 | 0.021 | 0.057 |
+| settling (us) | <= 1.5 | 0.057 | 0.103 | 0.067 |
+| net_charge (%) | <= 0.5 | 0.011 | 0.009 | 0.013 |
+| net_charge_stretch (%, stretch) | <= 0.1 | 0.011 | 0.009 | 0.013 |
+| function (%) | <= 20 (3 at tt) | 0.007 | 0.007 | 0.008 |
+| phase_margin_code1 (deg) | >= 50 | 76.5 | 81.2 | 72.7 |
+| phase_margin_code255 (deg) | >= 50 | 83.6 | 84.7 | 82.8 |
+| replica_margin_code1 (deg) | >= 50 | 66.3 | 71.1 | 63.3 |
+| replica_margin_code255 (deg) | >= 50 | 74.7 | 75.6 | 74.9 |
+| startup (us) | <= 20 | 8.56 | not run | 8.57 |
+| model_agreement (%) | <= 2 | 0.0015 | 0.0004 | 0.0073 |
+| supply_current (uA) | <= 200, tt only | 116.6 | | |
+| idle_supply (uA, the project's own) | <= 200 | 116.3 | 116.4 | 116.2 |
+
+DNL, monotonicity and the stretch row of INL with mismatch are taken over 20
+fixed-seed samples at tt. In the linearity runs above, the samples that the
+trapezoidal rule finished gave DNL of at most 0.31 LSB and no step that does not
+rise, and samples 4 and 14, run with Gear, gave INL of 0.42 and 0.51 LSB. The
+CI run gives these rows over all 20 samples. The sequencer's rows are met: its self-checking
+testbench makes 10,800 checks with no failure, no output is unknown after reset,
+and through the kit's OpenROAD flow it routes with no violation, with 0.601 ns
+of slack at the slow corner and 0.192 ns at the fast one after a 5% derate.
+Rows that are not met, and parts not built yet, stand in `signoff/pending`.
+
+The pulse bench also prints the largest |V_GS| and |V_DS| of any HV device
+(3.57 V and 3.90 V at VDDH 3.0 V) and the pin voltages. Both exceed the supply
+for a few nanoseconds at phase edges, and stand in `signoff/pending`.
+
+![code-100 pulse at typical](doc/pulse_typical.png)
 
 ## Use
 
