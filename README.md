@@ -30,8 +30,9 @@ through the cathodic and anodic phases and shorts the electrode between pulses.
 Every figure below is from the schematic netlists (bias, dac, core and hbridge on
 transistors, the sequencer in Icarus under ngspice's d_cosim), none from an
 extracted layout, since nothing is drawn yet. The rows were run by `signoff run
-signoff/sentrode.toml` on 2026-12-20, one revision before this one. That run was
-stopped before the start-up bench finished at ss. The INL figures come from
+signoff/sentrode.toml` on 2026-12-20, two revisions before this one. The start-up
+figures come from a later whole run (`.ci/run` on a clean clone), in which the
+start-up bench at ss did not finish within its 30 minutes; it now has 90. The INL figures come from
 `signoff sim signoff/sentrode.toml linearity` runs of the same day, at tt and ss
 with the trapezoidal rule and at ff with Gear integration, which the linearity
 bench now uses throughout. The CI run of this revision prints every figure
@@ -52,7 +53,7 @@ corner.
 | phase_margin_code255 (deg) | >= 50 | 83.6 | 84.7 | 82.8 |
 | replica_margin_code1 (deg) | >= 50 | 66.3 | 71.1 | 63.3 |
 | replica_margin_code255 (deg) | >= 50 | 74.7 | 75.6 | 74.9 |
-| startup (us) | <= 20 | 8.56 | not run | 8.57 |
+| startup (us) | <= 20 | 8.61 | not finished | 8.63 |
 | model_agreement (%) | <= 2 | 0.0015 | 0.0004 | 0.0073 |
 | supply_current (uA) | <= 200, tt only | 116.6 | | |
 | idle_supply (uA, the project's own) | <= 200 | 116.3 | 116.4 | 116.2 |
