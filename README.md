@@ -30,7 +30,7 @@ through the cathodic and anodic phases and shorts the electrode between pulses.
 Every figure below is from the schematic netlists (bias, dac, core and hbridge on
 transistors, the sequencer in Icarus under ngspice's d_cosim), none from an
 extracted layout, since nothing is drawn yet. The rows were run by `signoff run
-signoff/sentrode.toml` on 2026-12-20, two revisions before this one. The start-up
+signoff/sentrode.toml` on 2026-12-20 on an earlier revision with the same circuits. The start-up
 figures come from a later whole run (`.ci/run` on a clean clone), in which the
 start-up bench at ss did not finish within its 30 minutes; it now has 90. The INL figures come from
 `signoff sim signoff/sentrode.toml linearity` runs of the same day, at tt and ss
