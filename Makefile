@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/sentrode.toml
 TYPICAL := tt_27C_3v3
 
-BLOCKS := levelshift vddsense interlock bias dac opamp outstage core hbridge sentrode
+BLOCKS := sentrode_levelshift sentrode_vddsense sentrode_interlock sentrode_bias sentrode_dac sentrode_opamp sentrode_outstage sentrode_core sentrode_hbridge sentrode
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv

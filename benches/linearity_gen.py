@@ -40,9 +40,9 @@ def make(path, incl="../build/netlist"):
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
-.include {incl}/bias.spice
-.include {incl}/dac.spice
-.include {incl}/core.spice
+.include {incl}/sentrode_bias.spice
+.include {incl}/sentrode_dac.spice
+.include {incl}/sentrode_core.spice
 .param vdd=3.3 vddl=1.2
 .csparam vlogic={{vddl}}
 .options method=gear reltol=1e-4 gmin=1e-11
@@ -82,9 +82,9 @@ rpwr pwr_drive pwr_ok 1k
         else:
             lines.append(f"rc{bit} code{bit}_drive code{bit} 1k")
     lines.append(f"""
-xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 bias
-xdac code0 code1 code2 code3 code4 code5 code6 code7 ib_dac enh vdac vdd vddh 0 dac
-xcore vdac sink vset ib_main ib_servo enh vddh 0 core
+xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 sentrode_bias
+xdac code0 code1 code2 code3 code4 code5 code6 code7 ib_dac enh vdac vdd vddh 0 sentrode_dac
+xcore vdac sink vset ib_main ib_servo enh vddh 0 sentrode_core
 
 vsink sink 0 1.5
 

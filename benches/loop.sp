@@ -4,9 +4,9 @@ loop gain of the main and replica loops
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
-.include ../build/netlist/bias.spice
-.include ../build/netlist/dac.spice
-.include ../build/netlist/core.spice
+.include ../build/netlist/sentrode_bias.spice
+.include ../build/netlist/sentrode_dac.spice
+.include ../build/netlist/sentrode_core.spice
 .param vdd=3.3 vddl=1.2
 .csparam vlogic={vddl}
 .options method=gear reltol=1e-4
@@ -38,14 +38,14 @@ rc6 code6_drive code6 1k
 vc7 code7_drive 0 0
 rc7 code7_drive code7 1k
 
-xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 bias
-xdac code0 code1 code2 code3 code4 code5 code6 code7 ib_dac enh vdac vdd vddh 0 dac
+xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 sentrode_bias
+xdac code0 code1 code2 code3 code4 code5 code6 code7 ib_dac enh vdac vdd vddh 0 sentrode_dac
 
 * The core is instantiated here as its parts, wired exactly as in core.sch, because each loop is
 * broken at an op-amp output and core has no element there that a probe could take the place of.
-xmain vset x vg2a ib_main enh vddh 0 opamp
-xservo vset y vgrca ib_servo enh vddh 0 opamp
-xout sink vg2 x vdac vgrc y 0 vddh outstage
+xmain vset x vg2a ib_main enh vddh 0 sentrode_opamp
+xservo vset y vgrca ib_servo enh vddh 0 sentrode_opamp
+xout sink vg2 x vdac vgrc y 0 vddh sentrode_outstage
 xmep enb enh vddh vddh sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 xmen enb enh 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 xmoff vdac enb 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1

@@ -4,9 +4,9 @@ sink output characteristic at code 255
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
-.include ../build/netlist/bias.spice
-.include ../build/netlist/dac.spice
-.include ../build/netlist/core.spice
+.include ../build/netlist/sentrode_bias.spice
+.include ../build/netlist/sentrode_dac.spice
+.include ../build/netlist/sentrode_core.spice
 .param vdd=3.3 vddl=1.2
 .options method=gear reltol=1e-6 abstol=1e-13 vntol=1e-8
 
@@ -30,9 +30,9 @@ rc5 code_drive code5 1k
 rc6 code_drive code6 1k
 rc7 code_drive code7 1k
 
-xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 bias
-xdac code0 code1 code2 code3 code4 code5 code6 code7 ib_dac enh vdac vdd vddh 0 dac
-xcore vdac sink vset ib_main ib_servo enh vddh 0 core
+xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 sentrode_bias
+xdac code0 code1 code2 code3 code4 code5 code6 code7 ib_dac enh vdac vdd vddh 0 sentrode_dac
+xcore vdac sink vset ib_main ib_servo enh vddh 0 sentrode_core
 
 vsink sink 0 1.5
 

@@ -47,9 +47,9 @@ TRANSISTORS = SUPPLIES + """iref 0 iref 5u
 ven en 0 {vddl}
 vpower pwr_ok 0 {vdd}
 vcode code 0 {vddl}
-""" + "".join(f"rcode{bit} code code{bit} 1k\n" for bit in range(8)) + """xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 bias
-xdac """ + CODE_PINS + """ ib_dac enh vdac vdd vddh 0 dac
-xcore vdac sink vset ib_main ib_servo enh vddh 0 core
+""" + "".join(f"rcode{bit} code code{bit} 1k\n" for bit in range(8)) + """xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 sentrode_bias
+xdac """ + CODE_PINS + """ ib_dac enh vdac vdd vddh 0 sentrode_dac
+xcore vdac sink vset ib_main ib_servo enh vddh 0 sentrode_core
 vsink sink 0 1.5
 .nodeset v(vdac)=1.2 v(xcore.x)=0.08 v(xcore.y)=0.08
 .control
@@ -65,7 +65,7 @@ print i_fs rout v_dac
 UNIT = SUPPLIES + """iib ib 0 5u
 venable enh 0 {vdd}
 vone code0 0 {vddl}
-""" + "".join(f"vzero{bit} code{bit} 0 0\n" for bit in range(1, 8)) + """xdac """ + CODE_PINS + """ ib enh out vdd vddh 0 dac
+""" + "".join(f"vzero{bit} code{bit} 0 0\n" for bit in range(1, 8)) + """xdac """ + CODE_PINS + """ ib enh out vdd vddh 0 sentrode_dac
 vout out 0 1.0
 .control
 op
@@ -81,7 +81,7 @@ vy y 0 80m
 vsink sink 0 1.5
 vmain vg2 0 0
 vservo vgrc 0 0
-xout sink vg2 x vdac vgrc y 0 vddh outstage
+xout sink vg2 x vdac vgrc y 0 vddh sentrode_outstage
 .control
 op
 let ratio = i(vx) / i(vy)

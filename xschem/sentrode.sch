@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {xschem/bias.sym} 0 0 0 0 {name=x1}
+C {xschem/sentrode_bias.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -100 -80 0 0 {name=l1 lab=IREF}
 C {lab_pin.sym} -100 -40 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} -100 0 0 0 {name=l3 lab=PWR_OK}
@@ -17,7 +17,7 @@ C {lab_pin.sym} -20 -140 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 20 -140 0 1 {name=l10 lab=VDDH}
 C {lab_pin.sym} 0 140 0 0 {name=l11 lab=VSS}
 T {IREF mirror, R_SET and bias currents} -80 280 0 0 0.25 0.25 {}
-C {xschem/dac.sym} 500 0 0 0 {name=x2}
+C {xschem/sentrode_dac.sym} 500 0 0 0 {name=x2}
 C {lab_pin.sym} 400 -180 0 0 {name=l12 lab=CODE0}
 C {lab_pin.sym} 400 -140 0 0 {name=l13 lab=CODE1}
 C {lab_pin.sym} 400 -100 0 0 {name=l14 lab=CODE2}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 480 -240 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 520 -240 0 1 {name=l24 lab=VDDH}
 C {lab_pin.sym} 500 240 0 0 {name=l25 lab=VSS}
 T {8-bit current DAC into the replica} 420 280 0 0 0.25 0.25 {}
-C {xschem/core.sym} 1000 0 0 0 {name=x3}
+C {xschem/sentrode_core.sym} 1000 0 0 0 {name=x3}
 C {lab_pin.sym} 1080 0 0 1 {name=l26 lab=VDAC}
 C {lab_pin.sym} 1080 20 0 1 {name=l27 lab=SINK}
 C {lab_pin.sym} 920 0 0 0 {name=l28 lab=VSET}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 920 20 0 0 {name=l31 lab=ENH}
 C {lab_pin.sym} 1080 80 0 1 {name=l32 lab=VDDH}
 C {lab_pin.sym} 1080 100 0 1 {name=l33 lab=VSS}
 T {op-amps, replica and sink} 920 280 0 0 0.25 0.25 {}
-C {xschem/hbridge.sym} 1500 0 0 0 {name=x4}
+C {xschem/sentrode_hbridge.sym} 1500 0 0 0 {name=x4}
 C {lab_pin.sym} 1600 0 0 1 {name=l34 lab=SINK}
 C {lab_pin.sym} 1600 20 0 1 {name=l35 lab=E_ACT}
 C {lab_pin.sym} 1600 40 0 1 {name=l36 lab=E_RET}

@@ -3,7 +3,7 @@ bias reference copies, enable and start-up
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../../build/netlist/bias.spice
+.include ../../build/netlist/sentrode_bias.spice
 .param vddh=3.3 vdd=1.2 iref=5u
 .temp 27
 .options method=gear reltol=1e-4
@@ -22,7 +22,7 @@ RP PWR_OK_SOURCE PWR_OK 1k
 VE EN_SOURCE 0 pwl(0 0 4u 0 4.01u {vdd} 16u {vdd} 16.01u 0 22u 0 22.01u {vdd})
 RE EN_SOURCE EN 1k
 
-X1 IREF EN PWR_OK VSET IB_DAC IB_MAIN IB_SERVO ENH VDD VDDH VSS bias
+X1 IREF EN PWR_OK VSET IB_DAC IB_MAIN IB_SERVO ENH VDD VDDH VSS sentrode_bias
 
 * loads: dac reference diode, op-amp tail diodes, enable inputs of dac and core
 VMD VDDH LOAD_DAC 0

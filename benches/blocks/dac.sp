@@ -3,8 +3,8 @@ dac output current against code and output voltage
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../../build/netlist/bias.spice
-.include ../../build/netlist/dac.spice
+.include ../../build/netlist/sentrode_bias.spice
+.include ../../build/netlist/sentrode_dac.spice
 .param vddh=3.3 vdd=1.2 iref=5u
 .param vout_a=1.0 vout_b=0.5 vout_c=2.0
 .temp 27
@@ -41,9 +41,9 @@ RC6 CODE16_SOURCE CODE6 1k
 RC7 CODE7_SOURCE CODE7 1k
 VO OUT 0 pwl(0 {vout_a} 26u {vout_a} 26.1u {vout_b} 46u {vout_b} 46.1u {vout_c})
 
-X1 IREF EN PWR_OK VSET IB_DAC IB_MAIN IB_SERVO ENH VDD VDDH VSS bias
+X1 IREF EN PWR_OK VSET IB_DAC IB_MAIN IB_SERVO ENH VDD VDDH VSS sentrode_bias
 VMD VDDH VDDH_DAC 0
-X2 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IB_DAC ENH OUT VDD VDDH_DAC VSS dac
+X2 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IB_DAC ENH OUT VDD VDDH_DAC VSS sentrode_dac
 
 * op-amp tail diodes on the other bias outputs
 XLM IB_MAIN IB_MAIN VDDH VDDH sg13_hv_pmos w=4u l=2u ng=1 m=1

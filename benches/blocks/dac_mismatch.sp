@@ -3,8 +3,8 @@ dac unit matching, one fixed seed
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../../build/netlist/bias.spice
-.include ../../build/netlist/dac.spice
+.include ../../build/netlist/sentrode_bias.spice
+.include ../../build/netlist/sentrode_dac.spice
 .param vddh=3.3 vdd=1.2 iref=5u
 .temp 27
 .option seed=1
@@ -48,8 +48,8 @@ RC6 CODE6_SOURCE CODE6 1k
 RC7 CODE7_SOURCE CODE7 1k
 VO OUT 0 1.0
 
-X1 IREF EN PWR_OK VSET IB_DAC IB_MAIN IB_SERVO ENH VDD VDDH VSS bias
-X2 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IB_DAC ENH OUT VDD VDDH VSS dac
+X1 IREF EN PWR_OK VSET IB_DAC IB_MAIN IB_SERVO ENH VDD VDDH VSS sentrode_bias
+X2 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IB_DAC ENH OUT VDD VDDH VSS sentrode_dac
 
 * op-amp tail diodes on the other bias outputs
 XLM IB_MAIN IB_MAIN VDDH VDDH sg13_hv_pmos w=4u l=2u ng=1 m=1

@@ -2,7 +2,7 @@ levelshift delay, power-up and enable force
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../../build/netlist/levelshift.spice
+.include ../../build/netlist/sentrode_levelshift.spice
 .param vddh=3.3 vdd=1.2
 .temp 27
 .options method=gear reltol=1e-4
@@ -18,7 +18,7 @@ RI IN_SOURCE IN 1k
 VE ENH_SOURCE 0 pwl(0 0 5u 0 5.01u {vddh} 9u {vddh} 9.01u 0 10u 0 10.01u {vddh} 12.5u {vddh} 12.51u 0)
 RE ENH_SOURCE ENH 1k
 
-X1 IN ENH OUT OUT_N VDD VDDH VSS levelshift
+X1 IN ENH OUT OUT_N VDD VDDH VSS sentrode_levelshift
 
 * next stage on each output
 XPO LOAD_OUT OUT VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1 m=1

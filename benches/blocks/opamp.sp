@@ -2,7 +2,7 @@ opamp open-loop gain and supply current
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../../build/netlist/opamp.spice
+.include ../../build/netlist/sentrode_opamp.spice
 .param vdd=3.3 vddl=1.2
 .options method=gear reltol=1e-4
 
@@ -14,7 +14,7 @@ ibias ib 0 5u
 iset 0 inp 5u
 rset inp 0 16k
 
-xdut inp inn out ib enh vddh 0 opamp
+xdut inp inn out ib enh vddh 0 sentrode_opamp
 
 * load: M2 with its source at V_SET
 xm2 drain out source source sg13_hv_nmos w=300u l=0.6u ng=50 m=1

@@ -107,7 +107,7 @@ C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=C11 model=cparasitic C=30f spicepref
 C {lab_pin.sym} 0 630 0 0 {name=l53 lab=GATE_SHORT_RET}
 C {lab_pin.sym} 0 690 0 0 {name=l54 lab=VSS}
 T {gate line} -40 710 0 0 0.2 0.2 {}
-C {xschem/levelshift.sym} 300 660 0 0 {name=x1}
+C {xschem/sentrode_levelshift.sym} 300 660 0 0 {name=x1}
 C {lab_pin.sym} 220 620 0 0 {name=l55 lab=CATH}
 C {lab_pin.sym} 220 660 0 0 {name=l56 lab=PWR_OK}
 C {lab_pin.sym} 380 620 0 0 {name=l57 lab=CATH_H}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 380 660 0 0 {name=l58 lab=CATH_HN}
 C {lab_pin.sym} 300 560 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 320 560 0 0 {name=l60 lab=VDDH}
 C {lab_pin.sym} 300 760 0 0 {name=l61 lab=VSS}
-C {xschem/levelshift.sym} 600 660 0 0 {name=x2}
+C {xschem/sentrode_levelshift.sym} 600 660 0 0 {name=x2}
 C {lab_pin.sym} 520 620 0 0 {name=l62 lab=ANOD}
 C {lab_pin.sym} 520 660 0 0 {name=l63 lab=PWR_OK}
 C {lab_pin.sym} 680 620 0 0 {name=l64 lab=ANOD_H}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 680 660 0 0 {name=l65 lab=ANOD_HN}
 C {lab_pin.sym} 600 560 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 620 560 0 0 {name=l67 lab=VDDH}
 C {lab_pin.sym} 600 760 0 0 {name=l68 lab=VSS}
-C {xschem/levelshift.sym} 900 660 0 0 {name=x3}
+C {xschem/sentrode_levelshift.sym} 900 660 0 0 {name=x3}
 C {lab_pin.sym} 820 620 0 0 {name=l69 lab=DUMP}
 C {lab_pin.sym} 820 660 0 0 {name=l70 lab=PWR_OK}
 C {lab_pin.sym} 980 620 0 0 {name=l71 lab=DUMP_H}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 980 660 0 0 {name=l72 lab=DUMP_HN}
 C {lab_pin.sym} 900 560 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 920 560 0 0 {name=l74 lab=VDDH}
 C {lab_pin.sym} 900 760 0 0 {name=l75 lab=VSS}
-C {xschem/levelshift.sym} 1200 660 0 0 {name=x4}
+C {xschem/sentrode_levelshift.sym} 1200 660 0 0 {name=x4}
 C {lab_pin.sym} 1120 620 0 0 {name=l76 lab=SHORT}
 C {lab_pin.sym} 1120 660 0 0 {name=l77 lab=PWR_OK}
 C {lab_pin.sym} 1280 620 0 0 {name=l78 lab=SHORT_H}
@@ -139,12 +139,12 @@ C {lab_pin.sym} 1280 660 0 0 {name=l79 lab=SHORT_HN}
 C {lab_pin.sym} 1200 560 0 0 {name=l80 lab=VDD}
 C {lab_pin.sym} 1220 560 0 0 {name=l81 lab=VDDH}
 C {lab_pin.sym} 1200 760 0 0 {name=l82 lab=VSS}
-C {xschem/vddsense.sym} 1500 660 0 0 {name=x5}
+C {xschem/sentrode_vddsense.sym} 1500 660 0 0 {name=x5}
 C {lab_pin.sym} 1400 660 0 0 {name=l83 lab=VDD}
 C {lab_pin.sym} 1600 660 0 0 {name=l84 lab=PWR_OK}
 C {lab_pin.sym} 1600 680 0 0 {name=l85 lab=VDDH}
 C {lab_pin.sym} 1600 700 0 0 {name=l86 lab=VSS}
-C {xschem/interlock.sym} 0 880 0 0 {name=x6}
+C {xschem/sentrode_interlock.sym} 0 880 0 0 {name=x6}
 C {lab_pin.sym} -100 880 0 0 {name=l87 lab=CATH_H}
 C {lab_pin.sym} -100 900 0 0 {name=l88 lab=CATH_HN}
 C {lab_pin.sym} -100 920 0 0 {name=l89 lab=ANOD_H}

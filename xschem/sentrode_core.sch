@@ -22,7 +22,7 @@ C {iopin.sym} -600 -580 0 0 {name=p5 lab=IB_SERVO}
 C {ipin.sym} -600 -550 0 0 {name=p6 lab=ENH}
 C {iopin.sym} -600 -520 0 0 {name=p7 lab=VDDH}
 C {iopin.sym} -600 -490 0 0 {name=p8 lab=VSS}
-C {xschem/opamp.sym} 0 -500 0 0 {name=xmain}
+C {xschem/sentrode_opamp.sym} 0 -500 0 0 {name=xmain}
 C {lab_pin.sym} -80 -500 0 0 {name=l9 lab=VSET}
 C {lab_pin.sym} -80 -480 0 0 {name=l10 lab=X}
 C {lab_pin.sym} 80 -500 2 0 {name=l11 lab=VG2}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 80 -480 2 0 {name=l12 lab=IB_MAIN}
 C {lab_pin.sym} -80 -460 0 0 {name=l13 lab=ENH}
 C {lab_pin.sym} 80 -460 2 0 {name=l14 lab=VDDH}
 C {lab_pin.sym} 80 -440 2 0 {name=l15 lab=VSS}
-C {xschem/opamp.sym} 0 -200 0 0 {name=xservo}
+C {xschem/sentrode_opamp.sym} 0 -200 0 0 {name=xservo}
 C {lab_pin.sym} -80 -200 0 0 {name=l16 lab=VSET}
 C {lab_pin.sym} -80 -180 0 0 {name=l17 lab=Y}
 C {lab_pin.sym} 80 -200 2 0 {name=l18 lab=VGRC}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 80 -180 2 0 {name=l19 lab=IB_SERVO}
 C {lab_pin.sym} -80 -160 0 0 {name=l20 lab=ENH}
 C {lab_pin.sym} 80 -160 2 0 {name=l21 lab=VDDH}
 C {lab_pin.sym} 80 -140 2 0 {name=l22 lab=VSS}
-C {xschem/outstage.sym} 500 -400 0 0 {name=xout}
+C {xschem/sentrode_outstage.sym} 500 -400 0 0 {name=xout}
 C {lab_pin.sym} 580 -400 2 0 {name=l23 lab=SINK}
 C {lab_pin.sym} 420 -400 0 0 {name=l24 lab=VG2}
 C {lab_pin.sym} 580 -380 2 0 {name=l25 lab=X}

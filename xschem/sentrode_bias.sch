@@ -16,7 +16,7 @@ C {iopin.sym} -400 240 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 270 0 0 {name=p10 lab=VDDH}
 C {iopin.sym} -400 300 0 0 {name=p11 lab=VSS}
 T {enable} -100 -150 0 0 0.3 0.3 {}
-C {xschem/levelshift.sym} 0 0 0 0 {name=x1}
+C {xschem/sentrode_levelshift.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -80 -40 0 0 {name=l12 lab=EN}
 C {lab_pin.sym} -80 0 0 0 {name=l13 lab=PWR_OK}
 C {lab_pin.sym} 80 -40 0 1 {name=l14 lab=ENH}
