@@ -1,22 +1,40 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
-PYTHON ?= python3
 CONFIG := signoff/sentrode.toml
 TYPICAL := tt_27C_3v3
+
+# every python step, signoff's post steps too, runs in the project's own environment
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
 BLOCKS := sentrode_levelshift sentrode_vddsense sentrode_interlock sentrode_bias sentrode_dac sentrode_opamp sentrode_outstage sentrode_core sentrode_hbridge sentrode
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all netlist cosim saves model test sequencer-bench sequencer-reset flow pulse check clean
+.PHONY: all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot check clean
 
-all: netlist cosim saves model
+all: tools venv netlist cosim saves model
+
+# the machine's own tools, which no package registry serves
+tools:
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech" || { echo "PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit: set PDK_ROOT to the folder that contains ihp-sg13g2"; exit 1; }
+	@for tool in ngspice xschem iverilog vvp openvaf signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@iverilog -V 2>/dev/null | grep -q 'version 1[3-9]' || { echo "Icarus Verilog 13 or later is needed for ngspice's ivlng bridge"; exit 1; }
+	@test -f "$$(dirname $$(command -v ngspice))/../lib/ngspice/ivlng.so" || test -f /usr/lib/ngspice/ivlng.so || { echo "missing ngspice's ivlng co-simulation bridge (ivlng.so)"; exit 1; }
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlist: $(NETLISTS)
 
 # xschem exits 0 on a missing symbol, so its netlist is searched for the marks it leaves
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | build/netlist
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | tools build/netlist
 	@mkdir -p $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@! grep -n 'IS MISSING\|\*\*FLOATING\|\bnet[0-9]' $@ || (rm -f $@; echo "$@: missing symbol or unnamed net"; exit 1)
@@ -46,11 +64,11 @@ build/model/sentrode_sink.osdi: model/sentrode_sink.va
 # node lists for the benches that print the largest HV device voltages
 saves: build/save/pulse.inc build/save/startup.inc
 
-build/save/pulse.inc: benches/pulse.sp $(NETLISTS)
+build/save/pulse.inc: benches/pulse.sp $(NETLISTS) | venv
 	@mkdir -p build/save
 	$(PYTHON) -m sentrode.stress $< --saves 'i(vsense)' 'i(vddh)' 'i(vddl)' 'v(cath)' 'v(anod)' 'v(short)' 'v(e_act)' 'v(e_ret)' > $@
 
-build/save/startup.inc: benches/startup.sp $(NETLISTS)
+build/save/startup.inc: benches/startup.sp $(NETLISTS) | venv
 	@mkdir -p build/save
 	$(PYTHON) -m sentrode.stress $< --saves 'i(vsense)' 'i(vddh)' 'v(en)' 'v(cath)' 'v(vddl)' 'v(xdut.vdac)' 'v(code7)' 'v(e_act)' 'v(e_ret)' > $@
 
@@ -70,13 +88,18 @@ build/tb:
 flow:
 	flow/run.sh
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # code-100 pulse at the typical corner, with its plot
 pulse: all
 	signoff sim $(CONFIG) pulse --corner $(TYPICAL)
-	$(PYTHON) -m sentrode.plot_pulse build/signoff/sentrode.sim.pulse/spec/pulse doc/pulse_typical.png
+	$(PYTHON) -m sentrode.plot_pulse build/signoff/sentrode.sim.pulse/spec/pulse build/pulse_typical.png
+	@echo "plot: build/pulse_typical.png"
+
+# the datasheet's copy of the plot is refreshed on purpose, never by a plain run
+pulse-plot: pulse
+	cp build/pulse_typical.png doc/pulse_typical.png
 
 check: all test
 	signoff run $(CONFIG)

@@ -2,7 +2,7 @@ hbridge sequence, switch resistance, interlocks and power loss
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../../build/netlist/hbridge.spice
+.include ../../build/netlist/sentrode_hbridge.spice
 .param vddh=3.3 vdd=1.2
 .temp 27
 * sub-nA currents in the detector and in a slowly flipping shifter need a tighter abstol
@@ -25,7 +25,7 @@ RDUMP DUMP_SOURCE DUMP 1k
 RSHORT SHORT_SOURCE SHORT 1k
 
 VMAIN VDDH VDDH_MAIN 0
-X1 SINK E_ACT E_RET CATH ANOD DUMP SHORT PWR_OK VDD VDDH_MAIN VSS hbridge
+X1 SINK E_ACT E_RET CATH ANOD DUMP SHORT PWR_OK VDD VDDH_MAIN VSS sentrode_hbridge
 RELECTRODE E_ACT ELECTRODE 2k
 CELECTRODE ELECTRODE E_RET 100n
 XPWR PWR_OK VSS cparasitic C=50f
@@ -44,7 +44,7 @@ RCATHS CATH_STATIC_SOURCE CATH_STATIC 1k
 RANODS ANOD_STATIC_SOURCE ANOD_STATIC 1k
 ROFF OFF 0 1k
 VSINKS SINK_STATIC 0 0.35
-XS SINK_STATIC ACT_S RET_S CATH_STATIC ANOD_STATIC OFF OFF PWR_OK_S VDD VDDH VSS hbridge
+XS SINK_STATIC ACT_S RET_S CATH_STATIC ANOD_STATIC OFF OFF PWR_OK_S VDD VDDH VSS sentrode_hbridge
 RLOAD RET_S LOAD_METER {(vddh-0.45)/1m}
 VLOAD LOAD_METER ACT_S 0
 
