@@ -13,7 +13,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot check clean
+.PHONY: crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot check clean
 
 all: tools venv netlist cosim saves model
 
@@ -87,6 +87,10 @@ build/tb:
 # the sequencer through the kit's OpenROAD flow, timed at its slow and fast corners
 flow:
 	flow/run.sh
+
+# each block's shortest bench at the crossings of the ranges; the table is committed
+crossings: all
+	$(PYTHON) -m sentrode.crossings --jobs 2
 
 test: venv
 	$(PYTHON) -m pytest -q tests
