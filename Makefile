@@ -43,16 +43,12 @@ build/model/sentrode_sink.osdi: model/sentrode_sink.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# node lists for the benches that print the largest HV device voltages
-saves: build/save/pulse.inc build/save/startup.inc
+# terminals of every HV device, saved by the whole-circuit benches that print the largest device voltages
+saves: build/save/whole.inc
 
-build/save/pulse.inc: benches/pulse.sp $(NETLISTS)
+build/save/whole.inc: benches/pulse.sp $(NETLISTS)
 	@mkdir -p build/save
-	$(PYTHON) -m sentrode.stress $< --saves 'i(vsense)' 'i(vddh)' 'i(vddl)' 'v(cath)' 'v(anod)' 'v(short)' 'v(e_act)' 'v(e_ret)' > $@
-
-build/save/startup.inc: benches/startup.sp $(NETLISTS)
-	@mkdir -p build/save
-	$(PYTHON) -m sentrode.stress $< --saves 'i(vsense)' 'i(vddh)' 'v(en)' 'v(cath)' 'v(vddl)' 'v(xdut.vdac)' 'v(code7)' 'v(e_act)' 'v(e_ret)' > $@
+	$(PYTHON) -m sentrode.stress $< --saves > $@
 
 # self-checking RTL testbenches; vvp's exit code and the printed counts both count
 sequencer-bench: | build/tb

@@ -1,11 +1,13 @@
 * sentrode pulse: code 100, 40/6/40 us into 2 kOhm and 100 nF
 
 .param vdd=3.3 vddl=1.2
-.options method=gear reltol=1e-4
+* Sparse 1.3 orders this matrix badly at the slow corner and spends most of the run factoring, so KLU
+.options method=gear reltol=1e-4 klu
 
 .include ../build/netlist/sentrode.spice
 .include sequencer_drive.inc
-.include ../build/save/pulse.inc
+.include ../build/save/whole.inc
+.save i(vsense) i(vddh) i(vddl) v(cath) v(anod) v(short) v(e_act) v(e_ret)
 
 * supplies ramp up from zero, so that the start is a plain operating point
 vddh vddh 0 pwl(0 0 2u {vdd})

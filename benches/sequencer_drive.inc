@@ -2,9 +2,12 @@
 * the bench defines vbuffer, clock_source, reset_source, trig_source, en_source and code_source0 to 7
 
 
-* inputs with real edges, each through 1 kOhm into a kit buffer
+* the clock reaches only the sequencer, so it enters the bridge through its source resistance at a
+* flop's input load; a kit buffer here switched twice a period and took two thirds of the time steps
 rclock clock_source clock_pin 1k
-xclock clock_buf clock_pin vbuffer 0 sg13g2_buf_1
+cclock clock_pin 0 5f
+
+* other inputs with real edges, each through 1 kOhm into a kit buffer
 rreset reset_source reset_pin 1k
 xreset reset_buf reset_pin vbuffer 0 sg13g2_buf_1
 rtrig trig_source trig_pin 1k
@@ -16,7 +19,7 @@ cen en 0 20f
 * equal thresholds, so that an edge never passes through an unknown state
 .model to_logic adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
-aenter [clock_buf reset_buf en trig_buf code_source7 code_source6 code_source5 code_source4
+aenter [clock_pin reset_buf en trig_buf code_source7 code_source6 code_source5 code_source4
 + code_source3 code_source2 code_source1 code_source0]
 + [clk rst_n en_logic trig code_in7 code_in6 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0] to_logic
 

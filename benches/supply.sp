@@ -1,10 +1,12 @@
 * sentrode supply current at code 255 during a cathodic phase
 
 .param vdd=3.3 vddl=1.2
-.options method=gear reltol=1e-4
+* Sparse 1.3 orders this matrix badly at the slow corner and spends most of the run factoring, so KLU
+.options method=gear reltol=1e-4 klu
 
 .include ../build/netlist/sentrode.spice
 .include sequencer_drive.inc
+.save i(vddh) i(vddl) i(vsense)
 
 vddh vddh 0 pwl(0 0 2u {vdd})
 vddl vddl 0 pwl(0 0 2u {vddl})

@@ -7,14 +7,38 @@ from scipy.integrate import trapezoid
 from sentrode.pulse import crossings, first_after, plateau, settle_time, window
 from sentrode.table import MeasureError, read, report
 
+# bridge gates in their safe state: (name, True where the gate sits at VDDH, False where it sits at VSS)
+SAFE_GATES = (
+    ("gate_high_act", True),
+    ("gate_high_ret", True),
+    ("gate_low_act", False),
+    ("gate_low_ret", False),
+    ("gate_dump", True),
+    ("gate_short_act", True),
+    ("gate_short_ret", True),
+)
+
+
+def charge(time, current, start, stop):
+    """Integral of the current from start to stop, with the ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"no samples from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    return trapezoid(np.interp(t, time, current), t)
+
 
 def ready_time(time, current, enable, cath):
-    """Time from EN until the cathodic current stays within 1% of its final value, and the charge before EN."""
+    """Time from the EN edge before the first cathodic phase until its current stays within 1% of its final value, and the charge before that edge."""
+    cathodic = crossings(time, cath, True)
+    if not len(cathodic):
+        raise MeasureError("no cathodic phase")
     rising = crossings(time, enable, True)
+    rising = rising[rising < cathodic[0]]
     if not len(rising):
-        raise MeasureError("EN never rises")
-    start = rising[0]
-    begin = first_after(crossings(time, cath, True), start, "cathodic phase")
+        raise MeasureError("EN never rises before the cathodic phase")
+    start = rising[-1]
+    begin = cathodic[0]
     end = first_after(crossings(time, cath, False), begin, "end of the cathodic phase")
     final = plateau(time, current, begin, end)
     if abs(final) < 1e-6:
@@ -24,13 +48,29 @@ def ready_time(time, current, enable, cath):
     return ready, trapezoid(i, t)
 
 
+def supply_loss(time, current, vdd, supply):
+    """Mean and peak VDDH current while VDD is away, and the electrode charge in the cathodic sense meanwhile."""
+    lost = first_after(crossings(time, vdd, False), time[0], "loss of VDD")
+    back = first_after(crossings(time, vdd, True), lost, "return of VDD")
+    if back - lost < 5e-6:
+        raise MeasureError("VDD is away for less than 5 us")
+
+    # the first 2 us after the loss hold the bridge's own switching, so the mean starts later
+    t, i = window(time, supply, lost + 2e-6, back - 2e-6)
+    mean = trapezoid(i, t) / (t[-1] - t[0])
+    t, i = window(time, supply, lost, back)
+    peak = np.max(i)
+    return mean, peak, -charge(time, current, lost, back)
+
+
 def step_time(time, signal, control, tolerance):
     """Settling of a node after the first rising and the next falling edge of a control."""
     up = crossings(time, control, True)
     if not len(up):
         raise MeasureError("the code never steps up")
     down = first_after(crossings(time, control, False), up[0], "step down")
-    # the node at code 0 creeps down below threshold, so each final value is the last tenth of its span
+
+    # the node at code 0 creeps down below threshold, so each final value is taken over the last three tenths of its span
     high = plateau(time, signal, up[0] + 0.7 * (down - up[0]), down)
     low = plateau(time, signal, down + 0.7 * (time[-1] - down), time[-1])
     step = abs(high - low)
@@ -41,52 +81,58 @@ def step_time(time, signal, control, tolerance):
     return rise, fall
 
 
-def span(text):
-    start, stop = (float(word) * 1e-6 for word in text.split(":"))
-    if not stop > start:
-        raise argparse.ArgumentTypeError(f"{text}: the span must end after it starts")
-    return start, stop
+def safe_time(time, current, enable, vddh, gates, margin=0.1):
+    """Time from EN falling until every bridge gate stays within margin of VDDH of its safe rail, and the cathodic charge until then."""
+    falling = crossings(time, enable, False)
+    if not len(falling):
+        raise MeasureError("EN never falls")
+    start = falling[0]
+    if not np.any(crossings(time, enable, True) < start):
+        raise MeasureError("EN falls before it rises")
+    t, rail = window(time, vddh, start, time[-1])
+    if np.min(rail) < 2.0:
+        raise MeasureError("VDDH is not up while EN falls")
 
+    unsafe = np.zeros(len(t), dtype=bool)
+    for name, high in SAFE_GATES:
+        _, gate = window(time, gates[name], start, time[-1])
+        unsafe |= (gate < rail * (1 - margin)) if high else (gate > rail * margin)
+    if unsafe[-1]:
+        raise MeasureError(f"the bridge is not in its safe state {(t[-1] - start) * 1e6:.3f} us after EN falls")
+    last = np.flatnonzero(unsafe)
+    delay = t[last[-1] + 1] - start if len(last) else 0.0
 
-def cut(table, start, stop):
-    inside = (table["time"] >= start) & (table["time"] <= stop)
-    if np.count_nonzero(inside) < 10:
-        raise MeasureError(f"fewer than ten samples from {start * 1e6:g} to {stop * 1e6:g} us")
-    return {name: values[inside] for name, values in table.items()}
+    if delay == 0:
+        return 0.0, 0.0
+    return delay, -charge(time, current, start, start + delay)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="start-up figures of the whole circuit")
-    parser.add_argument("table", help="wrdata table with time, current, en, cath, vdd, vdac, code7 and supply (VDDH current)")
-    parser.add_argument("--ramp", nargs="+", required=True, type=span, help="time spans in us, one per supply order")
-    parser.add_argument("--loss", required=True, type=span, help="time span in us with VDD lost mid-phase")
-    parser.add_argument("--step", required=True, type=span, help="time span in us with code 0 to 255 and back")
+    parser = argparse.ArgumentParser(description="start-up and supply figures of the whole circuit")
+    cases = parser.add_subparsers(dest="case", required=True)
+    cases.add_parser("ready", help="supplies from zero, then EN and a pulse").add_argument("table", help="wrdata table with time, current, en and cath")
+    cases.add_parser("loss", help="VDD lost during a phase").add_argument("table", help="wrdata table with time, current, vdd and supply (VDDH current)")
+    cases.add_parser("step", help="code 0 to 255 and back while idle").add_argument("table", help="wrdata table with time, vdac and code7")
+    cases.add_parser("enable", help="EN dropped during a phase").add_argument("table", help="wrdata table with time, current, en, vddh and the bridge gates")
     args = parser.parse_args(argv)
     try:
-        whole = read(args.table, ["time", "current", "en", "cath", "vdd", "vdac", "code7", "supply"])
-        readies, charges = [], []
-        for start, stop in args.ramp:
-            table = cut(whole, start, stop)
+        if args.case == "ready":
+            table = read(args.table, ["time", "current", "en", "cath"])
             ready, charge = ready_time(table["time"], table["current"], table["en"], table["cath"])
-            readies.append(ready)
-            charges.append(charge)
-
-        # with VDD gone the shorts discharge the electrode, which is wanted; the sink must draw nothing
-        table = cut(whole, *args.loss)
-        lost = first_after(crossings(table["time"], table["vdd"], False), table["time"][0], "loss of VDD")
-        t, supply = window(table["time"], table["supply"], lost + 2e-6, table["time"][-1])
-        without_vdd = trapezoid(supply, t) / (t[-1] - t[0])
-
-        table = cut(whole, *args.step)
-        rise, fall = step_time(table["time"], table["vdac"], table["code7"], 0.01)
-
-        report({
-            "ready_us": max(readies) * 1e6,
-            "powerup_charge_pc": max(charges, key=abs) * 1e12,
-            "vddh_without_vdd_ua": without_vdd * 1e6,
-            "code_up_us": rise * 1e6,
-            "code_down_us": fall * 1e6,
-        })
+            report({"ready_us": ready * 1e6, "powerup_charge_pc": charge * 1e12})
+        elif args.case == "loss":
+            table = read(args.table, ["time", "current", "vdd", "supply"])
+            mean, peak, charge = supply_loss(table["time"], table["current"], table["vdd"], table["supply"])
+            report({"vddh_without_vdd_ua": mean * 1e6, "peak_vddh_without_vdd_ma": peak * 1e3, "charge_without_vdd_pc": charge * 1e12})
+        elif args.case == "step":
+            table = read(args.table, ["time", "vdac", "code7"])
+            rise, fall = step_time(table["time"], table["vdac"], table["code7"], 0.01)
+            report({"code_up_us": rise * 1e6, "code_down_us": fall * 1e6})
+        else:
+            names = [name for name, _ in SAFE_GATES]
+            table = read(args.table, ["time", "current", "en", "vddh", *names])
+            delay, charge = safe_time(table["time"], table["current"], table["en"], table["vddh"], table)
+            report({"safe_delay_us": delay * 1e6, "charge_after_enable_pc": charge * 1e12})
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -6,68 +6,137 @@ import pytest
 from sentrode import startup
 from sentrode.table import MeasureError
 
-
-def segment(time, start, tau, level=1e-3):
-    """EN at start, a cathodic phase 9 us later, the current rising there with time constant tau."""
-    enable = np.where(time >= start, 1.2, 0.0)
-    begin, end = start + 9e-6, start + 49e-6
-    cath = np.where((time >= begin) & (time < end), 1.2, 0.0)
-    current = np.where(cath > 0, -level * (1 - np.exp(-np.clip(time - begin, 0, None) / tau)), 0.0)
-    return enable, cath, current
+TIME = np.arange(0, 80e-6, 10e-9)
 
 
-def whole(tau_first, tau_second):
-    time = np.arange(0, 400e-6, 10e-9)
-    first = segment(time, 10e-6, tau_first)
-    second = segment(time, 135e-6, tau_second)
-    enable = np.where(time < 112e-6, first[0], second[0])
-    cath = np.where(time < 112e-6, first[1], second[1])
-    current = np.where(time < 112e-6, first[2], second[2])
-    vdd = np.where((time >= 260e-6) & (time < 280e-6), 0.0, 1.2)
-    # current held 5 us after VDD is lost, then cut
-    current = np.where((time >= 250e-6) & (time < 265e-6), -1e-3, np.where((time >= 265e-6) & (time < 282e-6), 0.0, current))
-    supply = np.where((time >= 260e-6) & (time < 280e-6), 4e-6, 150e-6)
-    code7 = np.where((time >= 350e-6) & (time < 370e-6), 1.2, 0.0)
-    vdac = np.where(time < 350e-6, 0.5, np.where(time < 370e-6, 0.5 + 0.9 * (1 - np.exp(-np.clip(time - 350e-6, 0, None) / 0.3e-6)),
-                                                   0.5 + 0.9 * np.exp(-np.clip(time - 370e-6, 0, None) / 1e-6)))
-    return {"time": time, "current": current, "en": enable, "cath": cath, "vdd": vdd, "vdac": vdac, "code7": code7, "supply": supply}
-
-
-def run(tmp_path, capsys, table):
-    path = tmp_path / "startup.txt"
+def run(tmp_path, capsys, case, table):
+    path = tmp_path / f"{case}.txt"
     names = list(table)
     np.savetxt(path, np.column_stack([table[name] for name in names]), header=" ".join(names), comments="")
-    code = startup.main([str(path), "--ramp", "0:112", "112:238", "--loss", "250:279", "--step", "338:400"])
+    code = startup.main([case, str(path)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     return code, {name: float(value) for name, value in printed.items()}
 
 
-@pytest.mark.parametrize("first, second", [(0.2e-6, 0.5e-6), (0.5e-6, 0.2e-6)])
-def test_ready_is_the_slower_supply_order(tmp_path, capsys, first, second):
-    code, figures = run(tmp_path, capsys, whole(first, second))
+def ready_case(tau, leak=0.0):
+    """EN at 10 us, a cathodic phase from 19 to 59 us with the current rising at time constant tau."""
+    enable = np.where(TIME >= 10e-6, 1.2, 0.0)
+    cath = np.where((TIME >= 19e-6) & (TIME < 59e-6), 1.2, 0.0)
+    current = np.where(cath > 0, -1e-3 * (1 - np.exp(-np.clip(TIME - 19e-6, 0, None) / tau)), 0.0)
+    current = np.where(TIME < 10e-6, leak, current)
+    return {"time": TIME, "current": current, "en": enable, "cath": cath}
+
+
+@pytest.mark.parametrize("tau", [0.2e-6, 0.5e-6])
+def test_ready_time(tmp_path, capsys, tau):
+    code, figures = run(tmp_path, capsys, "ready", ready_case(tau))
     assert code == 0
-    assert figures["ready_us"] == pytest.approx(9 + 0.5 * math.log(100), abs=0.02)
+    assert figures["ready_us"] == pytest.approx(9 + tau * 1e6 * math.log(100), abs=0.02)
+
+
+def test_charge_before_enable(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, "ready", ready_case(0.2e-6, leak=-2e-6))
+    assert figures["powerup_charge_pc"] == pytest.approx(-20.0, rel=0.01)
+
+
+def test_ready_counts_from_the_last_enable(tmp_path, capsys):
+    table = ready_case(0.2e-6)
+    table["en"] = np.where((TIME >= 2e-6) & (TIME < 5e-6), 1.2, table["en"])
+    code, figures = run(tmp_path, capsys, "ready", table)
+    assert figures["ready_us"] == pytest.approx(9 + 0.2 * math.log(100), abs=0.02)
+
+
+def test_ready_without_enable_fails():
+    table = ready_case(0.2e-6)
+    with pytest.raises(MeasureError):
+        startup.ready_time(TIME, table["current"], np.zeros_like(TIME), table["cath"])
+
+
+def loss_case(stop_after):
+    """VDD away from 30 to 45 us; the sink keeps its 1 mA cathodic current for stop_after, then the shorts return 20 uA."""
+    vdd = np.where((TIME >= 30e-6) & (TIME < 45e-6), 0.0, 1.2)
+    sinking = (TIME >= 20e-6) & (TIME < 30e-6 + stop_after)
+    current = np.where(sinking, -1e-3, np.where((TIME >= 30e-6) & (TIME < 45e-6), 20e-6, 0.0))
+    supply = np.where((TIME >= 30e-6) & (TIME < 45e-6), 4e-6, 150e-6)
+    supply = np.where((TIME >= 30e-6) & (TIME < 30.5e-6), 3e-3, supply)
+    return {"time": TIME, "current": current, "vdd": vdd, "supply": supply}
 
 
 def test_supply_without_vdd(tmp_path, capsys):
-    code, figures = run(tmp_path, capsys, whole(0.2e-6, 0.2e-6))
+    code, figures = run(tmp_path, capsys, "loss", loss_case(1e-6))
+    assert code == 0
     assert figures["vddh_without_vdd_ua"] == pytest.approx(4.0, rel=0.01)
+    assert figures["peak_vddh_without_vdd_ma"] == pytest.approx(3.0, rel=0.01)
+
+
+@pytest.mark.parametrize("stop_after, expected", [(1e-6, 1000 - 14 * 20), (3e-6, 3000 - 12 * 20)])
+def test_charge_without_vdd(tmp_path, capsys, stop_after, expected):
+    code, figures = run(tmp_path, capsys, "loss", loss_case(stop_after))
+    assert figures["charge_without_vdd_pc"] == pytest.approx(expected, rel=0.02)
+
+
+def test_loss_without_return_fails(tmp_path, capsys):
+    table = loss_case(1e-6)
+    table["vdd"] = np.where(TIME >= 30e-6, 0.0, 1.2)
+    code, figures = run(tmp_path, capsys, "loss", table)
+    assert code == 1 and not figures
+
+
+def step_case():
+    code7 = np.where((TIME >= 20e-6) & (TIME < 40e-6), 1.2, 0.0)
+    rise = 0.5 + 0.9 * (1 - np.exp(-np.clip(TIME - 20e-6, 0, None) / 0.3e-6))
+    fall = 0.5 + 0.9 * np.exp(-np.clip(TIME - 40e-6, 0, None) / 1e-6)
+    vdac = np.where(TIME < 20e-6, 0.5, np.where(TIME < 40e-6, rise, fall))
+    return {"time": TIME, "vdac": vdac, "code7": code7}
 
 
 def test_code_step_settling(tmp_path, capsys):
-    code, figures = run(tmp_path, capsys, whole(0.2e-6, 0.2e-6))
+    code, figures = run(tmp_path, capsys, "step", step_case())
+    assert code == 0
     assert figures["code_up_us"] == pytest.approx(0.3 * math.log(100), rel=0.03)
     assert figures["code_down_us"] == pytest.approx(1.0 * math.log(100), rel=0.03)
 
 
 def test_missing_column_fails(tmp_path, capsys):
-    table = whole(0.2e-6, 0.2e-6)
+    table = step_case()
     del table["vdac"]
-    code, figures = run(tmp_path, capsys, table)
+    code, figures = run(tmp_path, capsys, "step", table)
     assert code == 1 and not figures
 
 
-def test_no_enable_fails():
-    time = np.linspace(0, 100e-6, 1000)
-    with pytest.raises(MeasureError):
-        startup.ready_time(time, np.zeros_like(time), np.zeros_like(time), np.zeros_like(time))
+def enable_case(delays):
+    """EN falls at 30 us; each bridge gate reaches its safe rail after its own delay, the sink sinks 1 mA until the low side opens."""
+    table = {"time": TIME, "en": np.where((TIME >= 5e-6) & (TIME < 30e-6), 1.2, 0.0), "vddh": np.full_like(TIME, 3.0)}
+    for name, high in startup.SAFE_GATES:
+        safe = TIME >= 30e-6 + delays.get(name, 0.0)
+        phase = {"gate_high_act": 3.0, "gate_high_ret": 0.0, "gate_low_act": 3.0, "gate_low_ret": 0.0,
+                 "gate_dump": 3.0, "gate_short_act": 0.0, "gate_short_ret": 0.0}[name]
+        table[name] = np.where(safe, 3.0 if high else 0.0, phase)
+    table["current"] = np.where((TIME >= 20e-6) & (table["gate_low_act"] > 1.5), -1e-3, 0.0)
+    return table
+
+
+@pytest.mark.parametrize("delays, expected", [
+    ({"gate_low_act": 1.5e-6, "gate_short_act": 0.4e-6}, 1.5),
+    ({"gate_low_act": 0.4e-6, "gate_short_act": 1.5e-6}, 1.5),
+    ({"gate_high_ret": 0.7e-6}, 0.7),
+])
+def test_safe_delay_is_the_slowest_gate(tmp_path, capsys, delays, expected):
+    code, figures = run(tmp_path, capsys, "enable", enable_case(delays))
+    assert code == 0
+    assert figures["safe_delay_us"] == pytest.approx(expected, abs=0.02)
+    assert figures["charge_after_enable_pc"] == pytest.approx(1e3 * delays.get("gate_low_act", 0.0) * 1e6, abs=20)
+
+
+def test_bridge_never_safe_fails(tmp_path, capsys):
+    table = enable_case({})
+    table["gate_dump"] = np.zeros_like(TIME)
+    code, figures = run(tmp_path, capsys, "enable", table)
+    assert code == 1 and not figures
+
+
+def test_enable_missing_gate_fails(tmp_path, capsys):
+    table = enable_case({})
+    del table["gate_short_ret"]
+    code, figures = run(tmp_path, capsys, "enable", table)
+    assert code == 1 and not figures
