@@ -19,13 +19,13 @@ SAFE_GATES = (
 )
 
 
-def charge(time, current, start, stop):
-    """Integral of the current from start to stop, with the ends interpolated."""
+def cathodic_charge(time, current, start, stop):
+    """Charge carried in the cathodic sense (negative current) from start to stop, with the ends interpolated."""
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"no samples from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
-    return trapezoid(np.interp(t, time, current), t)
+    return -trapezoid(np.minimum(np.interp(t, time, current), 0.0), t)
 
 
 def ready_time(time, current, enable, cath):
@@ -49,7 +49,7 @@ def ready_time(time, current, enable, cath):
 
 
 def supply_loss(time, current, vdd, supply):
-    """Mean and peak VDDH current while VDD is away, and the electrode charge in the cathodic sense meanwhile."""
+    """Mean and peak VDDH current while VDD is away, and the cathodic charge meanwhile."""
     lost = first_after(crossings(time, vdd, False), time[0], "loss of VDD")
     back = first_after(crossings(time, vdd, True), lost, "return of VDD")
     if back - lost < 5e-6:
@@ -60,7 +60,7 @@ def supply_loss(time, current, vdd, supply):
     mean = trapezoid(i, t) / (t[-1] - t[0])
     t, i = window(time, supply, lost, back)
     peak = np.max(i)
-    return mean, peak, -charge(time, current, lost, back)
+    return mean, peak, cathodic_charge(time, current, lost, back)
 
 
 def step_time(time, signal, control, tolerance):
@@ -104,7 +104,7 @@ def safe_time(time, current, enable, vddh, gates, margin=0.1):
 
     if delay == 0:
         return 0.0, 0.0
-    return delay, -charge(time, current, start, start + delay)
+    return delay, cathodic_charge(time, current, start, start + delay)
 
 
 def main(argv=None):

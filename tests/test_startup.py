@@ -69,7 +69,7 @@ def test_supply_without_vdd(tmp_path, capsys):
     assert figures["peak_vddh_without_vdd_ma"] == pytest.approx(3.0, rel=0.01)
 
 
-@pytest.mark.parametrize("stop_after, expected", [(1e-6, 1000 - 14 * 20), (3e-6, 3000 - 12 * 20)])
+@pytest.mark.parametrize("stop_after, expected", [(1e-6, 1000), (3e-6, 3000)])
 def test_charge_without_vdd(tmp_path, capsys, stop_after, expected):
     code, figures = run(tmp_path, capsys, "loss", loss_case(stop_after))
     assert figures["charge_without_vdd_pc"] == pytest.approx(expected, rel=0.02)
