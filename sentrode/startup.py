@@ -25,7 +25,7 @@ def cathodic_charge(time, current, start, stop):
         raise MeasureError(f"no samples from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
-    return -trapezoid(np.minimum(np.interp(t, time, current), 0.0), t)
+    return 0.0 - trapezoid(np.minimum(np.interp(t, time, current), 0.0), t)
 
 
 def ready_time(time, current, enable, cath):
@@ -49,16 +49,20 @@ def ready_time(time, current, enable, cath):
 
 
 def supply_loss(time, current, vdd, supply):
-    """Mean and peak VDDH current while VDD is away, and the cathodic charge meanwhile."""
+    """Mean VDDH current while VDD is away, its peak from the start of the fall, and the cathodic charge after VDD is at half."""
     lost = first_after(crossings(time, vdd, False), time[0], "loss of VDD")
     back = first_after(crossings(time, vdd, True), lost, "return of VDD")
     if back - lost < 5e-6:
         raise MeasureError("VDD is away for less than 5 us")
+    high = np.flatnonzero((time < lost) & (vdd > 0.9 * np.max(vdd)))
+    if not len(high):
+        raise MeasureError("VDD is never up before its loss")
+    falling = time[high[-1]]
 
     # the first 2 us after the loss hold the bridge's own switching, so the mean starts later
     t, i = window(time, supply, lost + 2e-6, back - 2e-6)
     mean = trapezoid(i, t) / (t[-1] - t[0])
-    t, i = window(time, supply, lost, back)
+    t, i = window(time, supply, falling, back)
     peak = np.max(i)
     return mean, peak, cathodic_charge(time, current, lost, back)
 

@@ -53,12 +53,14 @@ def test_ready_without_enable_fails():
 
 
 def loss_case(stop_after):
-    """VDD away from 30 to 45 us; the sink keeps its 1 mA cathodic current for stop_after, then the shorts return 20 uA."""
-    vdd = np.where((TIME >= 30e-6) & (TIME < 45e-6), 0.0, 1.2)
-    sinking = (TIME >= 20e-6) & (TIME < 30e-6 + stop_after)
-    current = np.where(sinking, -1e-3, np.where((TIME >= 30e-6) & (TIME < 45e-6), 20e-6, 0.0))
+    """VDD falls from 29.8 to 30 us and is away until 45 us; the sink keeps its 1 mA cathodic current for stop_after past
+    half VDD at 29.9 us, then the shorts return 20 uA; VDDH draws 5 mA as VDD starts to fall."""
+    vdd = np.interp(TIME, [0, 29.8e-6, 30e-6, 45e-6, 45.2e-6], [1.2, 1.2, 0.0, 0.0, 1.2])
+    sinking = (TIME >= 20e-6) & (TIME < 29.9e-6 + stop_after)
+    current = np.where(sinking, -1e-3, np.where((TIME >= 29.9e-6) & (TIME < 45e-6), 20e-6, 0.0))
     supply = np.where((TIME >= 30e-6) & (TIME < 45e-6), 4e-6, 150e-6)
     supply = np.where((TIME >= 30e-6) & (TIME < 30.5e-6), 3e-3, supply)
+    supply = np.where((TIME >= 29.84e-6) & (TIME < 29.89e-6), 5e-3, supply)
     return {"time": TIME, "current": current, "vdd": vdd, "supply": supply}
 
 
@@ -66,18 +68,18 @@ def test_supply_without_vdd(tmp_path, capsys):
     code, figures = run(tmp_path, capsys, "loss", loss_case(1e-6))
     assert code == 0
     assert figures["vddh_without_vdd_ua"] == pytest.approx(4.0, rel=0.01)
-    assert figures["peak_vddh_without_vdd_ma"] == pytest.approx(3.0, rel=0.01)
+    assert figures["peak_vddh_without_vdd_ma"] == pytest.approx(5.0, rel=0.01)
 
 
-@pytest.mark.parametrize("stop_after, expected", [(1e-6, 1000), (3e-6, 3000)])
+@pytest.mark.parametrize("stop_after, expected", [(0.0, 0.0), (1e-6, 1000), (3e-6, 3000)])
 def test_charge_without_vdd(tmp_path, capsys, stop_after, expected):
     code, figures = run(tmp_path, capsys, "loss", loss_case(stop_after))
-    assert figures["charge_without_vdd_pc"] == pytest.approx(expected, rel=0.02)
+    assert figures["charge_without_vdd_pc"] == pytest.approx(expected, rel=0.02, abs=1.0)
 
 
 def test_loss_without_return_fails(tmp_path, capsys):
     table = loss_case(1e-6)
-    table["vdd"] = np.where(TIME >= 30e-6, 0.0, 1.2)
+    table["vdd"] = np.interp(TIME, [0, 29.8e-6, 30e-6], [1.2, 1.2, 0.0])
     code, figures = run(tmp_path, capsys, "loss", table)
     assert code == 1 and not figures
 
