@@ -21,5 +21,8 @@ relative tolerance of 1e-4.
 The clock now reaches the bridge through its 1 kOhm source resistance at a
 flop's input load of 5 fF, the whole-circuit decks factor with KLU, and the
 start-up bench is split into one bench for each case, so that the cases run side
-by side. The pulse bench at the typical corner fell from 382 s to 136 s of CPU
-time and prints the same figures.
+by side. The pulse bench fell from 382 s to 136 s of CPU time at the typical
+corner and from 882 s to 186 s at the slow one, and its figures moved by less
+than a hundredth of their margins. The longest of the start-up benches takes
+212 s. The co-simulation's own bridges switch only at phase edges and cost
+little, and the node list that the device-voltage check needs was kept.
