@@ -255,7 +255,7 @@ C {lab_pin.sym} 2120 1170 0 0 {name=l169 lab=C7}
 C {lab_pin.sym} 2120 1200 0 1 {name=l170 lab=VDDH}
 T {4/0.5: to dump} 2060 1250 0 0 0.2 0.2 {}
 T {level shifters} -100 1450 0 0 0.3 0.3 {}
-C {xschem/sentrode_levelshift.sym} 0 1650 0 0 {name=x0}
+C {xschem/sentrode_dac_levelshift.sym} 0 1650 0 0 {name=x0}
 C {lab_pin.sym} -80 1610 0 0 {name=l171 lab=CODE0}
 C {lab_pin.sym} -80 1650 0 0 {name=l172 lab=ENH}
 C {lab_pin.sym} 80 1610 0 1 {name=l173 lab=BIT0}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 80 1650 0 1 {name=l174 lab=BIT0_N}
 C {lab_pin.sym} 0 1550 0 0 {name=l175 lab=VDD}
 C {lab_pin.sym} 20 1550 0 0 {name=l176 lab=VDDH}
 C {lab_pin.sym} 0 1750 0 0 {name=l177 lab=VSS}
-C {xschem/sentrode_levelshift.sym} 300 1650 0 0 {name=x1}
+C {xschem/sentrode_dac_levelshift.sym} 300 1650 0 0 {name=x1}
 C {lab_pin.sym} 220 1610 0 0 {name=l178 lab=CODE1}
 C {lab_pin.sym} 220 1650 0 0 {name=l179 lab=ENH}
 C {lab_pin.sym} 380 1610 0 1 {name=l180 lab=BIT1}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 380 1650 0 1 {name=l181 lab=BIT1_N}
 C {lab_pin.sym} 300 1550 0 0 {name=l182 lab=VDD}
 C {lab_pin.sym} 320 1550 0 0 {name=l183 lab=VDDH}
 C {lab_pin.sym} 300 1750 0 0 {name=l184 lab=VSS}
-C {xschem/sentrode_levelshift.sym} 600 1650 0 0 {name=x2}
+C {xschem/sentrode_dac_levelshift.sym} 600 1650 0 0 {name=x2}
 C {lab_pin.sym} 520 1610 0 0 {name=l185 lab=CODE2}
 C {lab_pin.sym} 520 1650 0 0 {name=l186 lab=ENH}
 C {lab_pin.sym} 680 1610 0 1 {name=l187 lab=BIT2}
@@ -279,7 +279,7 @@ C {lab_pin.sym} 680 1650 0 1 {name=l188 lab=BIT2_N}
 C {lab_pin.sym} 600 1550 0 0 {name=l189 lab=VDD}
 C {lab_pin.sym} 620 1550 0 0 {name=l190 lab=VDDH}
 C {lab_pin.sym} 600 1750 0 0 {name=l191 lab=VSS}
-C {xschem/sentrode_levelshift.sym} 900 1650 0 0 {name=x3}
+C {xschem/sentrode_dac_levelshift.sym} 900 1650 0 0 {name=x3}
 C {lab_pin.sym} 820 1610 0 0 {name=l192 lab=CODE3}
 C {lab_pin.sym} 820 1650 0 0 {name=l193 lab=ENH}
 C {lab_pin.sym} 980 1610 0 1 {name=l194 lab=BIT3}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 980 1650 0 1 {name=l195 lab=BIT3_N}
 C {lab_pin.sym} 900 1550 0 0 {name=l196 lab=VDD}
 C {lab_pin.sym} 920 1550 0 0 {name=l197 lab=VDDH}
 C {lab_pin.sym} 900 1750 0 0 {name=l198 lab=VSS}
-C {xschem/sentrode_levelshift.sym} 1200 1650 0 0 {name=x4}
+C {xschem/sentrode_dac_levelshift.sym} 1200 1650 0 0 {name=x4}
 C {lab_pin.sym} 1120 1610 0 0 {name=l199 lab=CODE4}
 C {lab_pin.sym} 1120 1650 0 0 {name=l200 lab=ENH}
 C {lab_pin.sym} 1280 1610 0 1 {name=l201 lab=BIT4}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 1280 1650 0 1 {name=l202 lab=BIT4_N}
 C {lab_pin.sym} 1200 1550 0 0 {name=l203 lab=VDD}
 C {lab_pin.sym} 1220 1550 0 0 {name=l204 lab=VDDH}
 C {lab_pin.sym} 1200 1750 0 0 {name=l205 lab=VSS}
-C {xschem/sentrode_levelshift.sym} 1500 1650 0 0 {name=x5}
+C {xschem/sentrode_dac_levelshift.sym} 1500 1650 0 0 {name=x5}
 C {lab_pin.sym} 1420 1610 0 0 {name=l206 lab=CODE5}
 C {lab_pin.sym} 1420 1650 0 0 {name=l207 lab=ENH}
 C {lab_pin.sym} 1580 1610 0 1 {name=l208 lab=BIT5}
@@ -303,7 +303,7 @@ C {lab_pin.sym} 1580 1650 0 1 {name=l209 lab=BIT5_N}
 C {lab_pin.sym} 1500 1550 0 0 {name=l210 lab=VDD}
 C {lab_pin.sym} 1520 1550 0 0 {name=l211 lab=VDDH}
 C {lab_pin.sym} 1500 1750 0 0 {name=l212 lab=VSS}
-C {xschem/sentrode_levelshift.sym} 1800 1650 0 0 {name=x6}
+C {xschem/sentrode_dac_levelshift.sym} 1800 1650 0 0 {name=x6}
 C {lab_pin.sym} 1720 1610 0 0 {name=l213 lab=CODE6}
 C {lab_pin.sym} 1720 1650 0 0 {name=l214 lab=ENH}
 C {lab_pin.sym} 1880 1610 0 1 {name=l215 lab=BIT6}
@@ -311,7 +311,7 @@ C {lab_pin.sym} 1880 1650 0 1 {name=l216 lab=BIT6_N}
 C {lab_pin.sym} 1800 1550 0 0 {name=l217 lab=VDD}
 C {lab_pin.sym} 1820 1550 0 0 {name=l218 lab=VDDH}
 C {lab_pin.sym} 1800 1750 0 0 {name=l219 lab=VSS}
-C {xschem/sentrode_levelshift.sym} 2100 1650 0 0 {name=x7}
+C {xschem/sentrode_dac_levelshift.sym} 2100 1650 0 0 {name=x7}
 C {lab_pin.sym} 2020 1610 0 0 {name=l220 lab=CODE7}
 C {lab_pin.sym} 2020 1650 0 0 {name=l221 lab=ENH}
 C {lab_pin.sym} 2180 1610 0 1 {name=l222 lab=BIT7}
