@@ -38,7 +38,7 @@ vsink sink 0 1.5
 
 .control
 set num_threads=1
-save v(sink) i(vsink)
+save v(sink) i(vsink) v(xcore.x) v(xcore.y)
 dc vsink 0.3 2.6 0.01
 let isink = -i(vsink)
 meas dc i_nominal find isink at=1.5
@@ -52,9 +52,16 @@ echo "rout_mohm = $&rout_mohm"
 let change = 100*abs(isink - i_nominal)/i_nominal
 meas dc droop_pct max change from=0.35 to=1.5
 
+* the signed error carries the op-amps' random offset, X against Y at about 1.1 % a millivolt
 let fs_error_pct = 100*abs(i_nominal - 2.55m)/2.55m
+let fs_signed_pct = 100*(i_nominal - 2.55m)/2.55m
 let fs_current_ma = i_nominal*1e3
+let offset = v(xcore.x) - v(xcore.y)
+meas dc offset_v find offset at=1.5
+let offset_mv = offset_v*1e3
 echo "fs_error_pct = $&fs_error_pct"
+echo "fs_signed_pct = $&fs_signed_pct"
+echo "offset_mv = $&offset_mv"
 echo "fs_current_ma = $&fs_current_ma"
 .endc
 .end
