@@ -1,0 +1,19 @@
+Linearity samples ahead of the operating point
+==============================================
+
+The linearity testbench held each code for 0.7 us + 5 us/sqrt(code) and let the step grow to 2 us.
+Against separate operating points its samples at tt were off by -0.020 LSB at code 2 and by +0.058, +0.063, +0.086 and +0.081 LSB at codes 100, 127, 128 and 255, against the 0.03 LSB the deck stated.
+A run of codes 127 to 128, 99 to 100 and 254 to 255 with steps of at most 50 ns settles within 0.001 LSB of the operating point by 1.5 to 2 us and does not overshoot.
+The error came from Gear integration over steps of several hundred nanoseconds, which carried the current past its final value late in the hold.
+
+The testbench now holds each code for 1.2 us + 7 us/sqrt(code) and limits the step to 0.25 us.
+The samples then agree with the operating points within 0.008 LSB at codes 1, 2, 15, 16, 100, 127, 128 and 255 at tt, and INL falls from 0.040 to 0.005 LSB.
+`benches/linearity_gen.py --points FILE` writes the operating-point deck for that check.
+
+The old schedule took 250 s at tt, beside two other runs, with 31,181 accepted and 13,079 rejected time points.
+Nine in ten of them lay within 20 ns of a code edge, mostly where the 10 ns input ramp crossed the level shifters' threshold, and the settled part of each hold took about eight points.
+With 1 ns edges, a charge tolerance of 0.1 pC and a reltol of 1e-3 the new schedule kept 8,579 accepted and 885 rejected points, and the samples moved by at most 0.0001 LSB against a reltol of 1e-4 and 10 fC.
+At ss -20 C that reltol left the initial operating point unsolved, and the transient started from a code-1 current of 2.9 uA that had not settled when it was sampled, so the testbench uses a reltol of 3e-4, which solves it.
+Raising trtol to 20 stopped the run on a timestep too small in M2's isolbox diode, and 100 ns edges did the same.
+
+With three runs side by side on a shared machine the testbench now takes 81 s at tt, 145 s at ss -20 C and 84 s at ff 85 C.
