@@ -81,8 +81,8 @@ def make(path, incl="../build/netlist"):
 {HEADER.format(incl=incl, options="method=gear reltol=3e-4 chgtol=1e-13 itl4=40 gmin=1e-11")}
 * Codes 1 to 255 step up in one transient, each held for {HOLD:g} us + {SLOW:g} us/sqrt(code) because the
 * replica's gate pole falls with the code. The end of each hold is within 0.01 LSB of a separate
-* operating point at codes 1, 2, 15, 16, 100, 127, 128 and 255 (linearity_gen.py --points writes that
-* deck). A DC sweep or an operating point per code is not used: once a DAC bit switches, Newton no
+* operating point at tt and ss and within 0.03 LSB at ff, at codes 1, 2, 15, 16, 100, 127, 128 and 255
+* (linearity_gen.py --points writes that deck). A DC sweep or an operating point per code is not used: once a DAC bit switches, Newton no
 * longer converges from the last solution and every code falls back to gmin stepping (4 s a code).
 * The step is held to 0.25 us, since longer steps let the settling drift up to 0.09 LSB past the
 * operating point. Most time points fall within 50 ns of a code edge, where the level shifters switch,

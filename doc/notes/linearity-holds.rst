@@ -7,7 +7,8 @@ A run of codes 127 to 128, 99 to 100 and 254 to 255 with steps of at most 50 ns 
 The error came from Gear integration over steps of several hundred nanoseconds, which carried the current past its final value late in the hold.
 
 The testbench now holds each code for 1.2 us + 7 us/sqrt(code) and limits the step to 0.25 us.
-The samples then agree with the operating points within 0.008 LSB at codes 1, 2, 15, 16, 100, 127, 128 and 255 at tt, and INL falls from 0.040 to 0.005 LSB.
+The samples then agree with the operating points at codes 1, 2, 15, 16, 100, 127, 128 and 255 within 0.008 LSB at tt, 0.004 LSB at ss -20 C and 0.028 LSB at ff 85 C, and INL at tt falls from 0.040 to 0.005 LSB.
+At ff the largest difference is at code 255, where the main loop crosses over lowest.
 `benches/linearity_gen.py --points FILE` writes the operating-point deck for that check.
 
 The old schedule took 250 s at tt, beside two other runs, with 31,181 accepted and 13,079 rejected time points.
