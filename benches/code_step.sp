@@ -1,4 +1,4 @@
-* sentrode while idle: code 0, then 255 from 12 us, then 0 again from 22 us
+* sentrode while idle: code 100, then a step from 0 to 255 and back
 
 .param vdd=3.3 vddl=1.2
 * Sparse 1.3 orders this matrix badly at the slow corner and spends most of the run factoring, so KLU
@@ -18,15 +18,15 @@ vreset reset_source 0 pwl(0 0 4.2u 0 4.205u {vddl})
 ven en_source 0 pwl(0 0 2u {vddl})
 vtrig trig_source 0 0
 
-* every bit moves together, and the sequencer takes the code at the next clock edge
-vcode0 code_source0 0 pwl(0 0 12u 0 12.005u {vddl} 22u {vddl} 22.005u 0)
-vcode1 code_source1 0 pwl(0 0 12u 0 12.005u {vddl} 22u {vddl} 22.005u 0)
-vcode2 code_source2 0 pwl(0 0 12u 0 12.005u {vddl} 22u {vddl} 22.005u 0)
-vcode3 code_source3 0 pwl(0 0 12u 0 12.005u {vddl} 22u {vddl} 22.005u 0)
-vcode4 code_source4 0 pwl(0 0 12u 0 12.005u {vddl} 22u {vddl} 22.005u 0)
-vcode5 code_source5 0 pwl(0 0 12u 0 12.005u {vddl} 22u {vddl} 22.005u 0)
-vcode6 code_source6 0 pwl(0 0 12u 0 12.005u {vddl} 22u {vddl} 22.005u 0)
-vcode7 code_source7 0 pwl(0 0 12u 0 12.005u {vddl} 22u {vddl} 22.005u 0)
+* code 100, then 0 from 12 us, 255 from 17 us and 0 again from 27 us; the sequencer takes each at the next clock edge
+vcode0 code_source0 0 pwl(0 0 12u 0 12.005u 0 17u 0 17.005u {vddl} 27u {vddl} 27.005u 0)
+vcode1 code_source1 0 pwl(0 0 12u 0 12.005u 0 17u 0 17.005u {vddl} 27u {vddl} 27.005u 0)
+vcode2 code_source2 0 pwl(0 {vddl} 12u {vddl} 12.005u 0 17u 0 17.005u {vddl} 27u {vddl} 27.005u 0)
+vcode3 code_source3 0 pwl(0 0 12u 0 12.005u 0 17u 0 17.005u {vddl} 27u {vddl} 27.005u 0)
+vcode4 code_source4 0 pwl(0 0 12u 0 12.005u 0 17u 0 17.005u {vddl} 27u {vddl} 27.005u 0)
+vcode5 code_source5 0 pwl(0 {vddl} 12u {vddl} 12.005u 0 17u 0 17.005u {vddl} 27u {vddl} 27.005u 0)
+vcode6 code_source6 0 pwl(0 {vddl} 12u {vddl} 12.005u 0 17u 0 17.005u {vddl} 27u {vddl} 27.005u 0)
+vcode7 code_source7 0 pwl(0 0 12u 0 12.005u 0 17u 0 17.005u {vddl} 27u {vddl} 27.005u 0)
 
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer_startup.vvp"]
 
@@ -40,7 +40,7 @@ vsense electrode_ret e_ret 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 37u
+tran 50n 42u
 
 let vdac = v(xdut.vdac)
 let code7 = v(code7)
