@@ -23,6 +23,8 @@ flop's input load of 5 fF, the whole-circuit decks factor with KLU, and the
 start-up bench is split into one bench for each case, so that the cases run side
 by side. The pulse bench fell from 382 s to 136 s of CPU time at the typical
 corner and from 882 s to 186 s at the slow one, and its figures moved by less
-than a hundredth of their margins. The longest of the start-up benches takes
-212 s. The co-simulation's own bridges switch only at phase edges and cost
-little, and the node list that the device-voltage check needs was kept.
+than a hundredth of their margins. At the slow corner the start-up cases took
+1,902 s in one transient, and the five benches that replace it take 116, 161,
+145, 97 and 52 s and print the same start-up times. The co-simulation's own
+bridges switch only at phase edges and cost little, and the node list that the
+device-voltage check needs was kept.
