@@ -44,11 +44,15 @@ build/model/sentrode_sink.osdi: model/sentrode_sink.va
 	openvaf $< -o $@
 
 # node lists for the benches that print the largest HV device voltages
-saves: build/save/pulse.inc build/save/startup.inc
+saves: build/save/pulse.inc build/save/startup.inc build/save/hbridge.inc
 
 build/save/pulse.inc: benches/pulse.sp $(NETLISTS)
 	@mkdir -p build/save
-	$(PYTHON) -m sentrode.stress $< --saves 'i(vsense)' 'i(vddh)' 'i(vddl)' 'v(cath)' 'v(anod)' 'v(short)' 'v(e_act)' 'v(e_ret)' > $@
+	$(PYTHON) -m sentrode.stress $< --saves 'i(vsense)' 'i(vddh)' 'i(vddl)' 'v(cath)' 'v(anod)' 'v(short)' 'v(dump)' 'v(e_act)' 'v(e_ret)' > $@
+
+build/save/hbridge.inc: benches/blocks/hbridge.sp $(NETLISTS)
+	@mkdir -p build/save
+	$(PYTHON) -m sentrode.stress $< --instance x1 --saves 'v(vddh)' > $@
 
 build/save/startup.inc: benches/startup.sp $(NETLISTS)
 	@mkdir -p build/save

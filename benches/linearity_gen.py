@@ -84,7 +84,7 @@ rpwr pwr_drive pwr_ok 1k
     lines.append(f"""
 xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 sentrode_bias
 xdac code0 code1 code2 code3 code4 code5 code6 code7 ib_dac enh vdac vdd vddh 0 sentrode_dac
-xcore vdac sink vset ib_main ib_servo enh vddh 0 sentrode_core
+xcore vdac sink vset ib_main ib_servo enh 0 vddh 0 sentrode_core
 
 vsink sink 0 1.5
 

@@ -11,7 +11,8 @@
 vddh vddh 0 pwl(0 0 2u {vdd})
 vddl vddl 0 pwl(0 0 2u {vddl})
 vbuffer vbuffer 0 pwl(0 0 2u {vddl})
-iref vddh iref 5u
+* the reference starts once VDDH is up, as one powered from VDDH would
+iref vddh iref pwl(0 0 2u 0 2.1u 5u)
 
 * sequencer inputs: clock, reset and trigger from the bench
 vclock clock_source 0 pulse(0 {vddl} 500n 5n 5n 495n 1u)
@@ -43,7 +44,9 @@ let anod = v(anod)
 let short = v(short)
 let e_act = v(e_act)
 let e_ret = v(e_ret)
-wrdata pulse.txt current cath anod short e_act e_ret
+let vddh_current = -i(vddh)
+let dump = v(dump)
+wrdata pulse.txt current cath anod short e_act e_ret vddh_current dump
 
 let supply = -1e6 * (i(vddh) + i(vddl))
 meas tran idle_supply_ua avg supply from=113u to=116u

@@ -49,7 +49,7 @@ vpower pwr_ok 0 {vdd}
 vcode code 0 {vddl}
 """ + "".join(f"rcode{bit} code code{bit} 1k\n" for bit in range(8)) + """xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 sentrode_bias
 xdac """ + CODE_PINS + """ ib_dac enh vdac vdd vddh 0 sentrode_dac
-xcore vdac sink vset ib_main ib_servo enh vddh 0 sentrode_core
+xcore vdac sink vset ib_main ib_servo enh 0 vddh 0 sentrode_core
 vsink sink 0 1.5
 .nodeset v(vdac)=1.2 v(xcore.x)=0.08 v(xcore.y)=0.08
 .control

@@ -106,14 +106,32 @@ def figures(time, current, cath, anod, short, target):
     return result
 
 
+def supply_peaks(time, supply, cath, anod, short, dump, span=1e-6):
+    """Peak current drawn from VDDH within span after the WARM edge and after each phase edge."""
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    edges = phase_edges(time, np.asarray(cath), np.asarray(anod), np.asarray(short))
+    warm = crossings(time, np.asarray(dump), True)
+    warm = warm[warm < edges[0]]
+    if not len(warm):
+        raise MeasureError("no DUMP edge before the cathodic phase")
+    peak = lambda edge: np.max(window(time, supply, edge, edge + span)[1])
+    result = {"vddh_peak_warm_ma": peak(warm[-1]) * 1e3}
+    result.update({f"vddh_peak_{name}_ma": peak(edge) * 1e3 for name, edge in zip(EDGE_NAMES, edges)})
+    result["vddh_peak_edges_ma"] = max(result[f"vddh_peak_{name}_ma"] for name in EDGE_NAMES)
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="settling, net charge and amplitude of a biphasic pulse")
-    parser.add_argument("table", help="wrdata table with columns time, current, cath, anod and short")
+    parser.add_argument("table", help="wrdata table with columns time, current, cath, anod, short, vddh_current and dump")
     parser.add_argument("--target", type=float, default=1e-3, help="nominal phase current in A")
     args = parser.parse_args(argv)
     try:
-        table = read(args.table, ["time", "current", "cath", "anod", "short"])
-        report(figures(table["time"], table["current"], table["cath"], table["anod"], table["short"], args.target))
+        table = read(args.table, ["time", "current", "cath", "anod", "short", "vddh_current", "dump"])
+        controls = table["cath"], table["anod"], table["short"]
+        report(figures(table["time"], table["current"], *controls, args.target))
+        report(supply_peaks(table["time"], table["vddh_current"], *controls, table["dump"]))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

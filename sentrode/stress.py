@@ -87,8 +87,9 @@ def hv_devices(netlist, instance):
     return devices
 
 
-def worst(devices, vectors):
-    """Largest |V_GS| and |V_DS| over time and devices, with the device of each."""
+def worst(devices, vectors, supply=None):
+    """Largest |V_GS| and |V_DS| over time and devices, with the device of each, and with a supply node
+    how far any of them, or any terminal node, goes beyond the supply or ground at the same instant."""
     def voltage(node):
         if node in ("0", "gnd"):
             return 0.0
@@ -103,6 +104,24 @@ def worst(devices, vectors):
             value = float(np.max(np.abs(voltage(node) - voltage(source))))
             if value > result[key][0]:
                 result[key] = (value, name)
+    if supply is None:
+        return result
+
+    rail = voltage(supply)
+    if np.ndim(rail) == 0:
+        raise MeasureError(f"the supply {supply} is not a waveform")
+    result["beyond_supply"] = (0.0, "")
+    for name, drain, gate, source in devices:
+        for node in (gate, drain):
+            value = float(np.max(np.abs(voltage(node) - voltage(source)) - rail))
+            if value > result["beyond_supply"][0]:
+                result["beyond_supply"] = (value, name)
+    result["beyond_rails"] = (0.0, "")
+    for node in dict.fromkeys(node for device in devices for node in device[1:]):
+        level = voltage(node) * np.ones_like(rail)
+        value = float(max(np.max(level - rail), np.max(-level)))
+        if value > result["beyond_rails"][0]:
+            result["beyond_rails"] = (value, node)
     return result
 
 
@@ -117,6 +136,7 @@ def main(argv=None):
     parser.add_argument("netlist", help="the deck that was simulated")
     parser.add_argument("raw", nargs="?", help="ngspice raw file with the node voltages")
     parser.add_argument("--instance", default="xdut")
+    parser.add_argument("--supply", default="vddh", help="node of the HV supply, against which the excess is taken")
     parser.add_argument("--saves", nargs="*", metavar="VECTOR", help="print .save cards for the HV terminals and these vectors instead")
     args = parser.parse_args(argv)
     try:
@@ -125,9 +145,12 @@ def main(argv=None):
             return 0
         if not args.raw:
             raise MeasureError("no raw file given")
-        found = worst(hv_devices(args.netlist, args.instance), rawfile.read(args.raw))
-        report({"hv_vgs_max": found["vgs"][0], "hv_vds_max": found["vds"][0]})
+        found = worst(hv_devices(args.netlist, args.instance), rawfile.read(args.raw), args.supply.lower())
+        report({"hv_vgs_max": found["vgs"][0], "hv_vds_max": found["vds"][0],
+                "hv_excess_v": found["beyond_supply"][0], "rail_excess_v": found["beyond_rails"][0]})
         print(f"largest V_GS in {found['vgs'][1]}, largest V_DS in {found['vds'][1]}")
+        print(f"largest excess over the supply in {found['beyond_supply'][1] or 'no device'}, "
+              f"beyond the rails at {found['beyond_rails'][1] or 'no node'}")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -97,11 +97,53 @@ def test_missing_waveform_fails(capsys):
     assert "no column anod" in capsys.readouterr().err
 
 
+WARM = 2e-6
+
+
+def supply(time, peaks):
+    """1 mA from VDDH, with a 0.2 us pulse of the given height 50 ns after the WARM edge and after each phase edge."""
+    current = np.full_like(time, 1e-3)
+    for edge, height in zip((WARM, T1, T2, T3, T4), peaks):
+        current[(time >= edge + 50e-9) & (time < edge + 250e-9)] = height
+    return current
+
+
 def test_table_round_trip(tmp_path, capsys):
     path = tmp_path / "pulse.txt"
     time, current, cath, anod, short = biphasic()
-    header = "time current cath anod short"
-    np.savetxt(path, np.column_stack([time, current, cath, anod, short]), header=header, comments="")
+    vddh_current = supply(time, (5e-3, 1.5e-3, 1.2e-3, 2e-3, 1.1e-3))
+    dump = logic(time, WARM, T1) + logic(time, T2, T3)
+    header = "time current cath anod short vddh_current dump"
+    np.savetxt(path, np.column_stack([time, current, cath, anod, short, vddh_current, dump]), header=header, comments="")
     assert pulse.main([str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["settle_us"]) == pytest.approx(0.3 * math.log(100), rel=0.02)
+    assert float(printed["vddh_peak_warm_ma"]) == pytest.approx(5.0)
+    assert float(printed["vddh_peak_edges_ma"]) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("peaks, warm, edges, worst", [
+    ((3e-3, 1.2e-3, 2.5e-3, 1.1e-3, 1.3e-3), 3.0, 2.5, "cathodic_end"),
+    ((1.4e-3, 1.2e-3, 1.1e-3, 1.3e-3, 4e-3), 1.4, 4.0, "anodic_end"),
+])
+def test_supply_peaks_in_either_order(peaks, warm, edges, worst):
+    time, _, cath, anod, short = biphasic()
+    dump = logic(time, WARM, T1) + logic(time, T2, T3)
+    result = pulse.supply_peaks(time, supply(time, peaks), cath, anod, short, dump)
+    assert result["vddh_peak_warm_ma"] == pytest.approx(warm)
+    assert result["vddh_peak_edges_ma"] == pytest.approx(edges)
+    assert result[f"vddh_peak_{worst}_ma"] == pytest.approx(edges)
+
+
+def test_supply_peak_without_warm_edge_fails():
+    time, _, cath, anod, short = biphasic()
+    with pytest.raises(MeasureError):
+        pulse.supply_peaks(time, supply(time, (1e-3,) * 5), cath, anod, short, logic(time, T2, T3))
+
+
+def test_missing_supply_column_fails(tmp_path, capsys):
+    path = tmp_path / "pulse.txt"
+    time, current, cath, anod, short = biphasic()
+    np.savetxt(path, np.column_stack([time, current, cath, anod, short]), header="time current cath anod short", comments="")
+    assert pulse.main([str(path)]) == 1
+    assert "no column vddh_current" in capsys.readouterr().err

@@ -89,3 +89,60 @@ def test_save_cards_cover_every_terminal(netlist, capsys):
     printed = capsys.readouterr().out.split("\n")
     assert printed[0] == ".save i(vsense)"
     assert sorted(printed[1:-1]) == [".save v(in)", ".save v(out)", ".save v(xdut.mid)"]
+
+
+def excess(tmp_path, netlist, vectors):
+    raw = tmp_path / "run.raw"
+    write_raw(raw, vectors)
+    return stress.worst(stress.hv_devices(netlist, "xdut"), rawfile.read(raw), "vddh")
+
+
+@pytest.mark.parametrize("out_peak, mid, vddh, supply, rails", [
+    # out peaks 0.5 V above the supply, on the drains of xm2 and xm1
+    (3.0, 1.5, 2.5, (0.5, ("xdut.xm2", "xdut.x1.xm1")), (0.5, "out")),
+    # mid sits 0.4 V below ground, and xm3 sees 1.4 V across a 1.2 V supply
+    (1.0, -0.4, 1.2, (0.2, ("xdut.xm3",)), (0.4, "xdut.mid")),
+])
+def test_excess_in_either_order(tmp_path, netlist, out_peak, mid, vddh, supply, rails):
+    vectors = waves(out_peak, mid)
+    vectors["vddh"] = np.full(11, vddh)
+    found = excess(tmp_path, netlist, vectors)
+    assert found["beyond_supply"][0] == pytest.approx(supply[0], abs=1e-6)
+    assert found["beyond_supply"][1] in supply[1]
+    assert found["beyond_rails"] == (pytest.approx(rails[0], abs=1e-6), rails[1])
+
+
+def test_excess_follows_the_supply_in_time(tmp_path, netlist):
+    # out holds 2 V while the supply ramps from 1 to 3 V, so it is 1 V above the supply only at the start
+    vectors = waves(1.0, 0.5)
+    vectors["out"] = np.full(11, 2.0)
+    vectors["vddh"] = np.linspace(1.0, 3.0, 11)
+    found = excess(tmp_path, netlist, vectors)
+    assert found["beyond_rails"] == (pytest.approx(1.0), "out")
+    assert found["beyond_supply"] == (pytest.approx(1.0), found["beyond_supply"][1])
+
+
+def test_no_excess_is_zero(tmp_path, netlist):
+    vectors = waves(1.0, 0.5)
+    vectors["vddh"] = np.full(11, 3.0)
+    found = excess(tmp_path, netlist, vectors)
+    assert found["beyond_supply"] == (0.0, "")
+    assert found["beyond_rails"] == (0.0, "")
+
+
+def test_missing_supply_fails(tmp_path, netlist, capsys):
+    raw = tmp_path / "run.raw"
+    write_raw(raw, waves(3.0, 1.5))
+    assert stress.main([str(netlist), str(raw)]) == 1
+    assert "vddh" in capsys.readouterr().err
+
+
+def test_figures_are_printed(tmp_path, netlist, capsys):
+    raw = tmp_path / "run.raw"
+    vectors = waves(1.0, -0.4)
+    vectors["vddh"] = np.full(11, 1.2)
+    write_raw(raw, vectors)
+    assert stress.main([str(netlist), str(raw)]) == 0
+    printed = capsys.readouterr().out
+    assert "hv_excess_v = 0.2\n" in printed
+    assert "rail_excess_v = 0.4\n" in printed

@@ -40,6 +40,7 @@ C {lab_pin.sym} 920 0 0 0 {name=l28 lab=VSET}
 C {lab_pin.sym} 1080 40 0 1 {name=l29 lab=IB_MAIN}
 C {lab_pin.sym} 1080 60 0 1 {name=l30 lab=IB_SERVO}
 C {lab_pin.sym} 920 20 0 0 {name=l31 lab=ENH}
+C {lab_pin.sym} 920 40 0 0 {name=l61 lab=SINK_IDLE}
 C {lab_pin.sym} 1080 80 0 1 {name=l32 lab=VDDH}
 C {lab_pin.sym} 1080 100 0 1 {name=l33 lab=VSS}
 T {op-amps, replica and sink} 920 280 0 0 0.25 0.25 {}
@@ -51,10 +52,12 @@ C {lab_pin.sym} 1400 0 0 0 {name=l37 lab=CATH}
 C {lab_pin.sym} 1400 20 0 0 {name=l38 lab=ANOD}
 C {lab_pin.sym} 1400 40 0 0 {name=l39 lab=DUMP}
 C {lab_pin.sym} 1400 60 0 0 {name=l40 lab=SHORT}
+C {lab_pin.sym} 1400 80 0 0 {name=l62 lab=ENH}
 C {lab_pin.sym} 1600 60 0 1 {name=l41 lab=PWR_OK}
-C {lab_pin.sym} 1600 80 0 1 {name=l42 lab=VDD}
-C {lab_pin.sym} 1600 100 0 1 {name=l43 lab=VDDH}
-C {lab_pin.sym} 1600 120 0 1 {name=l44 lab=VSS}
+C {lab_pin.sym} 1600 80 0 1 {name=l63 lab=SINK_IDLE}
+C {lab_pin.sym} 1600 100 0 1 {name=l42 lab=VDD}
+C {lab_pin.sym} 1600 120 0 1 {name=l43 lab=VDDH}
+C {lab_pin.sym} 1600 140 0 1 {name=l44 lab=VSS}
 T {switches, detector and interlock} 1420 280 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C1 model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l45 lab=VSET}
@@ -88,6 +91,10 @@ C {sg13g2_pr/cap_cpara.sym} 1120 600 0 0 {name=C8 model=cparasitic C=150f spicep
 C {lab_pin.sym} 1120 570 0 0 {name=l59 lab=SINK}
 C {lab_pin.sym} 1120 630 0 0 {name=l60 lab=VSS}
 T {150f: core to hbridge, wide} 1130 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 600 0 0 {name=C9 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 1280 570 0 0 {name=l64 lab=SINK_IDLE}
+C {lab_pin.sym} 1280 630 0 0 {name=l65 lab=VSS}
+T {40f: hbridge to core} 1290 640 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IREF}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=EN}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=CODE0}

@@ -9,6 +9,7 @@ T {servo: holds Y at VSET} -60 -260 0 0 0.18 0.18 {}
 T {1/0.5: inverter} 1480 -560 0 0 0.18 0.18 {}
 T {1/0.6: inverter} 1480 -410 0 0 0.18 0.18 {}
 T {2/0.6: sink off while disabled} 1480 -210 0 0 0.18 0.18 {}
+T {1/0.6: holds VG2 low while the sink has no path} 1480 -60 0 0 0.18 0.18 {}
 T {50f: X wire} 1940 -360 0 0 0.18 0.18 {}
 T {30f: Y wire} 2090 -360 0 0 0.18 0.18 {}
 T {30f: VG2 wire} 2240 -360 0 0 0.18 0.18 {}
@@ -20,8 +21,9 @@ C {ipin.sym} -600 -640 0 0 {name=p3 lab=VSET}
 C {iopin.sym} -600 -610 0 0 {name=p4 lab=IB_MAIN}
 C {iopin.sym} -600 -580 0 0 {name=p5 lab=IB_SERVO}
 C {ipin.sym} -600 -550 0 0 {name=p6 lab=ENH}
-C {iopin.sym} -600 -520 0 0 {name=p7 lab=VDDH}
-C {iopin.sym} -600 -490 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -600 -520 0 0 {name=p9 lab=SINK_IDLE}
+C {iopin.sym} -600 -490 0 0 {name=p7 lab=VDDH}
+C {iopin.sym} -600 -460 0 0 {name=p8 lab=VSS}
 C {xschem/sentrode_opamp.sym} 0 -500 0 0 {name=xmain}
 C {lab_pin.sym} -80 -500 0 0 {name=l9 lab=VSET}
 C {lab_pin.sym} -80 -480 0 0 {name=l10 lab=X}
@@ -77,3 +79,8 @@ C {lab_pin.sym} 2350 -270 2 0 {name=l50 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2500 -300 0 0 {name=CVDAC model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 2500 -330 0 0 {name=l51 lab=VDAC}
 C {lab_pin.sym} 2500 -270 2 0 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MHOLD l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 2 0 {name=l53 lab=VG2}
+C {lab_pin.sym} 1420 0 0 0 {name=l54 lab=SINK_IDLE}
+C {lab_pin.sym} 1460 30 2 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 1460 0 2 0 {name=l56 lab=VSS}

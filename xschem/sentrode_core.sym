@@ -26,6 +26,9 @@ T {IB_SERVO} 55 54 0 1 0.2 0.2 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=ENH dir=in}
 L 4 -80 20 -60 20 {}
 T {ENH} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=SINK_IDLE dir=in}
+L 4 -80 40 -60 40 {}
+T {SINK_IDLE} -55 34 0 0 0.2 0.2 {}
 B 5 77.5 77.5 82.5 82.5 {name=VDDH dir=inout}
 L 4 60 80 80 80 {}
 T {VDDH} 55 74 0 1 0.2 0.2 {}

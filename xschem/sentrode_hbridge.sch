@@ -11,10 +11,12 @@ C {ipin.sym} -300 90 0 0 {name=p1003 lab=CATH}
 C {ipin.sym} -300 120 0 0 {name=p1004 lab=ANOD}
 C {ipin.sym} -300 150 0 0 {name=p1005 lab=DUMP}
 C {ipin.sym} -300 180 0 0 {name=p1006 lab=SHORT}
-C {opin.sym} -300 210 0 0 {name=p1007 lab=PWR_OK}
-C {iopin.sym} -300 240 0 0 {name=p1008 lab=VDD}
-C {iopin.sym} -300 270 0 0 {name=p1009 lab=VDDH}
-C {iopin.sym} -300 300 0 0 {name=p1010 lab=VSS}
+C {ipin.sym} -300 210 0 0 {name=p1011 lab=ENH}
+C {opin.sym} -300 240 0 0 {name=p1007 lab=PWR_OK}
+C {opin.sym} -300 270 0 0 {name=p1012 lab=SINK_IDLE}
+C {iopin.sym} -300 300 0 0 {name=p1008 lab=VDD}
+C {iopin.sym} -300 330 0 0 {name=p1009 lab=VDDH}
+C {iopin.sym} -300 360 0 0 {name=p1010 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=E_ACT}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GATE_HIGH_ACT}
@@ -109,7 +111,7 @@ C {lab_pin.sym} 0 690 0 0 {name=l54 lab=VSS}
 T {gate line} -40 710 0 0 0.2 0.2 {}
 C {xschem/sentrode_levelshift.sym} 300 660 0 0 {name=x1}
 C {lab_pin.sym} 220 620 0 0 {name=l55 lab=CATH}
-C {lab_pin.sym} 220 660 0 0 {name=l56 lab=PWR_OK}
+C {lab_pin.sym} 220 660 0 0 {name=l56 lab=BRIDGE_ENABLE}
 C {lab_pin.sym} 380 620 0 0 {name=l57 lab=CATH_H}
 C {lab_pin.sym} 380 660 0 0 {name=l58 lab=CATH_HN}
 C {lab_pin.sym} 300 560 0 0 {name=l59 lab=VDD}
@@ -117,7 +119,7 @@ C {lab_pin.sym} 320 560 0 0 {name=l60 lab=VDDH}
 C {lab_pin.sym} 300 760 0 0 {name=l61 lab=VSS}
 C {xschem/sentrode_levelshift.sym} 600 660 0 0 {name=x2}
 C {lab_pin.sym} 520 620 0 0 {name=l62 lab=ANOD}
-C {lab_pin.sym} 520 660 0 0 {name=l63 lab=PWR_OK}
+C {lab_pin.sym} 520 660 0 0 {name=l63 lab=BRIDGE_ENABLE}
 C {lab_pin.sym} 680 620 0 0 {name=l64 lab=ANOD_H}
 C {lab_pin.sym} 680 660 0 0 {name=l65 lab=ANOD_HN}
 C {lab_pin.sym} 600 560 0 0 {name=l66 lab=VDD}
@@ -125,7 +127,7 @@ C {lab_pin.sym} 620 560 0 0 {name=l67 lab=VDDH}
 C {lab_pin.sym} 600 760 0 0 {name=l68 lab=VSS}
 C {xschem/sentrode_levelshift.sym} 900 660 0 0 {name=x3}
 C {lab_pin.sym} 820 620 0 0 {name=l69 lab=DUMP}
-C {lab_pin.sym} 820 660 0 0 {name=l70 lab=PWR_OK}
+C {lab_pin.sym} 820 660 0 0 {name=l70 lab=BRIDGE_ENABLE}
 C {lab_pin.sym} 980 620 0 0 {name=l71 lab=DUMP_H}
 C {lab_pin.sym} 980 660 0 0 {name=l72 lab=DUMP_HN}
 C {lab_pin.sym} 900 560 0 0 {name=l73 lab=VDD}
@@ -133,7 +135,7 @@ C {lab_pin.sym} 920 560 0 0 {name=l74 lab=VDDH}
 C {lab_pin.sym} 900 760 0 0 {name=l75 lab=VSS}
 C {xschem/sentrode_levelshift.sym} 1200 660 0 0 {name=x4}
 C {lab_pin.sym} 1120 620 0 0 {name=l76 lab=SHORT}
-C {lab_pin.sym} 1120 660 0 0 {name=l77 lab=PWR_OK}
+C {lab_pin.sym} 1120 660 0 0 {name=l77 lab=BRIDGE_ENABLE}
 C {lab_pin.sym} 1280 620 0 0 {name=l78 lab=SHORT_H}
 C {lab_pin.sym} 1280 660 0 0 {name=l79 lab=SHORT_HN}
 C {lab_pin.sym} 1200 560 0 0 {name=l80 lab=VDD}
@@ -151,7 +153,7 @@ C {lab_pin.sym} -100 920 0 0 {name=l89 lab=ANOD_H}
 C {lab_pin.sym} -100 940 0 0 {name=l90 lab=ANOD_HN}
 C {lab_pin.sym} -100 960 0 0 {name=l91 lab=DUMP_H}
 C {lab_pin.sym} -100 980 0 0 {name=l92 lab=SHORT_HN}
-C {lab_pin.sym} -100 1000 0 0 {name=l93 lab=PWR_OK}
+C {lab_pin.sym} -100 1000 0 0 {name=l93 lab=BRIDGE_ENABLE}
 C {lab_pin.sym} 100 880 0 0 {name=l94 lab=GATE_HIGH_ACT}
 C {lab_pin.sym} 100 900 0 0 {name=l95 lab=GATE_HIGH_RET}
 C {lab_pin.sym} 100 920 0 0 {name=l96 lab=GATE_LOW_ACT}
@@ -159,5 +161,42 @@ C {lab_pin.sym} 100 940 0 0 {name=l97 lab=GATE_LOW_RET}
 C {lab_pin.sym} 100 960 0 0 {name=l98 lab=GATE_DUMP}
 C {lab_pin.sym} 100 980 0 0 {name=l99 lab=GATE_SHORT_ACT}
 C {lab_pin.sym} 100 1000 0 0 {name=l100 lab=GATE_SHORT_RET}
-C {lab_pin.sym} 100 1020 0 0 {name=l101 lab=VDDH}
-C {lab_pin.sym} 100 1040 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 100 1020 0 0 {name=l101 lab=SINK_IDLE}
+C {lab_pin.sym} 100 1040 0 0 {name=l102 lab=VDDH}
+C {lab_pin.sym} 100 1060 0 0 {name=l103 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1320 0 0 {name=M9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1350 0 0 {name=l200 lab=BRIDGE_ENABLE_N}
+C {lab_pin.sym} -20 1320 0 0 {name=l201 lab=PWR_OK}
+C {lab_pin.sym} 20 1290 0 0 {name=l202 lab=VDDH}
+C {lab_pin.sym} 20 1320 0 0 {name=l203 lab=VDDH}
+T {1/0.5: logic} -40 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1320 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1350 0 0 {name=l204 lab=BRIDGE_ENABLE_N}
+C {lab_pin.sym} 280 1320 0 0 {name=l205 lab=ENH}
+C {lab_pin.sym} 320 1290 0 0 {name=l206 lab=VDDH}
+C {lab_pin.sym} 320 1320 0 0 {name=l207 lab=VDDH}
+T {1/0.5: logic} 260 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1320 0 0 {name=M11 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1290 0 0 {name=l208 lab=BRIDGE_ENABLE_N}
+C {lab_pin.sym} 580 1320 0 0 {name=l209 lab=ENH}
+C {lab_pin.sym} 620 1350 0 0 {name=l210 lab=BRIDGE_ENABLE_STACK}
+C {lab_pin.sym} 620 1320 0 0 {name=l211 lab=VSS}
+T {1/0.6: logic} 560 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1320 0 0 {name=M12 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1290 0 0 {name=l212 lab=BRIDGE_ENABLE_STACK}
+C {lab_pin.sym} 880 1320 0 0 {name=l213 lab=PWR_OK}
+C {lab_pin.sym} 920 1350 0 0 {name=l214 lab=VSS}
+C {lab_pin.sym} 920 1320 0 0 {name=l215 lab=VSS}
+T {1/0.6: logic} 860 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1320 0 0 {name=M13 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1350 0 0 {name=l216 lab=BRIDGE_ENABLE}
+C {lab_pin.sym} 1180 1320 0 0 {name=l217 lab=BRIDGE_ENABLE_N}
+C {lab_pin.sym} 1220 1290 0 0 {name=l218 lab=VDDH}
+C {lab_pin.sym} 1220 1320 0 0 {name=l219 lab=VDDH}
+T {2/0.5: drives four shifters} 1160 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1320 0 0 {name=M14 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1290 0 0 {name=l220 lab=BRIDGE_ENABLE}
+C {lab_pin.sym} 1480 1320 0 0 {name=l221 lab=BRIDGE_ENABLE_N}
+C {lab_pin.sym} 1520 1350 0 0 {name=l222 lab=VSS}
+C {lab_pin.sym} 1520 1320 0 0 {name=l223 lab=VSS}
+T {1/0.6: drives four shifters} 1460 1370 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 180 {}
-L 4 80 180 -80 180 {}
-L 4 -80 180 -80 -20 {}
+L 4 80 -20 80 200 {}
+L 4 80 200 -80 200 {}
+L 4 -80 200 -80 -20 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CATH_H dir=in}
 T {CATH_H} -75 -6 0 0 0.15 0.15 {}
@@ -30,8 +30,8 @@ L 4 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=SHORT_HN dir=in}
 T {SHORT_HN} -75 94 0 0 0.15 0.15 {}
 L 4 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=PWR_OK dir=in}
-T {PWR_OK} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=ENABLE dir=in}
+T {ENABLE} -75 114 0 0 0.15 0.15 {}
 L 4 100 0 80 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=GATE_HIGH_ACT dir=out}
 T {GATE_HIGH_ACT} 75 -6 0 1 0.15 0.15 {}
@@ -54,10 +54,13 @@ L 4 100 120 80 120 {}
 B 5 97.5 117.5 102.5 122.5 {name=GATE_SHORT_RET dir=out}
 T {GATE_SHORT_RET} 75 114 0 1 0.15 0.15 {}
 L 4 100 140 80 140 {}
-B 5 97.5 137.5 102.5 142.5 {name=VDDH dir=inout}
-T {VDDH} 75 134 0 1 0.15 0.15 {}
+B 5 97.5 137.5 102.5 142.5 {name=SINK_IDLE dir=out}
+T {SINK_IDLE} 75 134 0 1 0.15 0.15 {}
 L 4 100 160 80 160 {}
-B 5 97.5 157.5 102.5 162.5 {name=VSS dir=inout}
-T {VSS} 75 154 0 1 0.15 0.15 {}
-T {@symname} -70 185 0 0 0.2 0.2 {}
+B 5 97.5 157.5 102.5 162.5 {name=VDDH dir=inout}
+T {VDDH} 75 154 0 1 0.15 0.15 {}
+L 4 100 180 80 180 {}
+B 5 97.5 177.5 102.5 182.5 {name=VSS dir=inout}
+T {VSS} 75 174 0 1 0.15 0.15 {}
+T {@symname} -70 205 0 0 0.2 0.2 {}
 T {@name} -70 -40 0 0 0.2 0.2 {}

@@ -23,18 +23,18 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 T {0.5/0.13: min size, VDD domain} 260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3 w=0.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3 w=0.3u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDDH}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=LB}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=LA}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDDH}
-T {0.5/1: weak load, M5 wins at sf -20 C} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M4 w=0.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.3/2: weak load, M5 wins at sf -20 C} 560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M4 w=0.3u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDDH}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=LA}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=LB}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VDDH}
-T {0.5/1: weak load, M6 wins at sf -20 C} 860 50 0 0 0.2 0.2 {}
+T {0.3/2: weak load, M6 wins at sf -20 C} 860 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M5 w=8u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=LA}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=IN_N}

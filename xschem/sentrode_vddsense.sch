@@ -14,18 +14,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDDH}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDH}
 T {0.3/20: 1.5 uA load} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=DETECT}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {4/1: trips at 0.62 to 0.82 V} 260 50 0 0 0.2 0.2 {}
+T {1/1: trips at 0.75 to 0.92 V, above the shifters} 260 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l9 lab=DETECT}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=SENSED}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=VDDH}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDDH}
-T {0.3/10: 80 mV hysteresis} 560 50 0 0 0.2 0.2 {}
+T {0.3/10: 0.1 V hysteresis} 560 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l13 lab=DETECT}
 C {lab_pin.sym} 900 30 0 0 {name=l14 lab=VDDH}

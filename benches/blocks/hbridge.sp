@@ -2,7 +2,7 @@ hbridge sequence, switch resistance, interlocks and power loss
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../../build/netlist/hbridge.spice
+.include ../../build/netlist/sentrode_hbridge.spice
 .param vddh=3.3 vdd=1.2
 .temp 27
 * sub-nA currents in the detector and in a slowly flipping shifter need a tighter abstol
@@ -12,6 +12,12 @@ hbridge sequence, switch resistance, interlocks and power loss
 VH VDDH 0 pwl(0 0 10u {vddh})
 VL VDD 0 pwl(0 0 15u 0 25u {vdd} 110u {vdd} 111u 0)
 VS VSS 0 0
+
+* enable from the bias cell's shifter, up once VDD is, and dropped mid-cathodic for X2
+VENH ENH_SOURCE 0 pwl(0 0 26u 0 26.01u {vddh})
+RENH ENH_SOURCE ENH 1k
+VENHDROP ENH_DROP_SOURCE 0 pwl(0 0 26u 0 26.01u {vddh} 50u {vddh} 50.01u 0)
+RENHDROP ENH_DROP_SOURCE ENH_DROP 1k
 
 * sequencer outputs on VDD, 1 us cycles
 VCATH CATH_SOURCE 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0 102u 0 102.01u {vdd} 110u {vdd} 111u 0)
@@ -25,10 +31,12 @@ RDUMP DUMP_SOURCE DUMP 1k
 RSHORT SHORT_SOURCE SHORT 1k
 
 VMAIN VDDH VDDH_MAIN 0
-X1 SINK E_ACT E_RET CATH ANOD DUMP SHORT PWR_OK VDD VDDH_MAIN VSS hbridge
+X1 SINK E_ACT E_RET CATH ANOD DUMP SHORT ENH PWR_OK SINK_IDLE VDD VDDH_MAIN VSS sentrode_hbridge
 RELECTRODE E_ACT ELECTRODE 2k
 CELECTRODE ELECTRODE E_RET 100n
 XPWR PWR_OK VSS cparasitic C=50f
+XIDLE SINK_IDLE VSS cparasitic C=40f
+XIDLESWITCH VSS SINK_IDLE VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 
 * sink stand-in, 1 mA mirror with the sink's drain capacitance
 IREF 0 REF_N 1m
@@ -37,6 +45,15 @@ XSINK SINK_METER REF_N VSS VSS sg13_hv_nmos w=100u l=1u ng=10 m=1
 VSINK SINK SINK_METER 0
 XSINKCAP SINK VSS cparasitic C=300f
 
+* EN dropped in the cathodic phase, the same commands and load
+X2 SINK2 ACT2 RET2 CATH ANOD DUMP SHORT ENH_DROP PWR_OK2 IDLE2 VDD VDDH VSS sentrode_hbridge
+RELECTRODE2 ACT2 ELECTRODE2 2k
+CELECTRODE2 ELECTRODE2 RET2 100n
+IREF2 0 REF2_N 1m
+XREFN2 REF2_N REF2_N VSS VSS sg13_hv_nmos w=100u l=1u ng=10 m=1
+XSINK2 SINK2 REF2_N VSS VSS sg13_hv_nmos w=100u l=1u ng=10 m=1
+XSINKCAP2 SINK2 VSS cparasitic C=300f
+
 * switch resistance near 1 mA with SINK held at 0.35 V, cathodic to 55 us, then anodic
 VCATHS CATH_STATIC_SOURCE 0 pwl(0 0 15u 0 25u {vdd} 55u {vdd} 55.01u 0)
 VANODS ANOD_STATIC_SOURCE 0 pwl(0 0 60u 0 60.01u {vdd} 110u {vdd} 111u 0)
@@ -44,7 +61,7 @@ RCATHS CATH_STATIC_SOURCE CATH_STATIC 1k
 RANODS ANOD_STATIC_SOURCE ANOD_STATIC 1k
 ROFF OFF 0 1k
 VSINKS SINK_STATIC 0 0.35
-XS SINK_STATIC ACT_S RET_S CATH_STATIC ANOD_STATIC OFF OFF PWR_OK_S VDD VDDH VSS hbridge
+XS SINK_STATIC ACT_S RET_S CATH_STATIC ANOD_STATIC OFF OFF ENH PWR_OK_S IDLE_S VDD VDDH VSS sentrode_hbridge
 RLOAD RET_S LOAD_METER {(vddh-0.45)/1m}
 VLOAD LOAD_METER ACT_S 0
 
@@ -53,6 +70,9 @@ VLOAD LOAD_METER ACT_S 0
 .save v(x1.gate_short_act) v(x1.gate_short_ret)
 .save v(xs.gate_high_act) v(xs.gate_high_ret) v(xs.gate_short_act) v(xs.gate_short_ret)
 .save v(xs.gate_low_act) v(xs.gate_low_ret) v(ACT_S) v(RET_S) i(VLOAD)
+.save v(ENH_DROP) v(ACT2) v(RET2) i(VSINK) v(SINK_IDLE) v(x2.gate_high_ret) v(x2.gate_low_act) v(x2.gate_dump)
+.save v(x2.gate_short_act) v(x2.gate_short_ret) v(SINK2)
+.include ../../build/save/hbridge.inc
 .tran 10n 125u
 
 .meas tran v_cath_act find v(ACT_S) at=50u
@@ -76,6 +96,8 @@ VLOAD LOAD_METER ACT_S 0
 .meas tran sink_max_v max v(SINK) from=33u to=86.9u
 .meas tran e_act_max_v max v(E_ACT) from=0 to=125u
 .meas tran e_ret_max_v max v(E_RET) from=0 to=125u
+.meas tran e_act_min_v min v(E_ACT) from=0 to=125u
+.meas tran e_ret_min_v min v(E_RET) from=0 to=125u
 
 .meas tran i_dump_idle avg i(VSINK) from=92u to=99.9u
 .meas tran i_vddh_idle avg i(VMAIN) from=92u to=99.9u
@@ -98,15 +120,33 @@ VLOAD LOAD_METER ACT_S 0
 .meas tran lost_short_act_v find v(x1.gate_short_act) at=124u
 .meas tran lost_short_ret_v find v(x1.gate_short_ret) at=124u
 
+* EN dropped at 50 us in the cathodic phase of X2
+.meas tran t_en_high_off trig v(ENH_DROP) val={vddh/2} fall=1 targ v(x2.gate_high_ret) val={vddh-0.8} rise=1 td=45u
+.meas tran t_en_low_off trig v(ENH_DROP) val={vddh/2} fall=1 targ v(x2.gate_low_act) val=1.2 fall=1 td=45u
+.meas tran t_en_short trig v(ENH_DROP) val={vddh/2} fall=1 targ v(x2.gate_short_act) val={vddh/2} rise=1 td=45u
+.meas tran t_en_high_off_ns param='t_en_high_off*1e9'
+.meas tran t_en_low_off_ns param='t_en_low_off*1e9'
+.meas tran t_en_short_ns param='t_en_short*1e9'
+.meas tran en_dump_gate_min_v min v(x2.gate_dump) from=50u to=60u
+.meas tran en_act_max_v max v(ACT2) from=50u to=60u
+.meas tran en_ret_max_v max v(RET2) from=50u to=60u
+.meas tran en_ret_end_v find v(RET2) at=52u
+
+* sink hold: high in IDLE and after VDD is lost, low from WARM to the end of the pulse
+.meas tran idle_hold_v find v(SINK_IDLE) at=30u
+.meas tran warm_hold_max_v max v(SINK_IDLE) from=32.2u to=87u
+.meas tran lost_hold_v find v(SINK_IDLE) at=124u
+
 .control
 run
+write hbridge.raw
 let vh = v(VDDH)
 let sink = v(SINK)
 
-* conduction by gate drive, 1.2 V past the source
-let dump_on = (vh - v(x1.gate_dump)) gt 1.2
-let low_act_on = (v(x1.gate_low_act) - sink) gt 1.2
-let low_ret_on = (v(x1.gate_low_ret) - sink) gt 1.2
+* conduction by gate drive, 0.8 V past the source
+let dump_on = (vh - v(x1.gate_dump)) gt 0.8
+let low_act_on = (v(x1.gate_low_act) - sink) gt 0.8
+let low_ret_on = (v(x1.gate_low_ret) - sink) gt 0.8
 let neither = (1 - dump_on) * (1 - low_act_on) * (1 - low_ret_on)
 let window = (time gt 33u) * (time lt 86.9u)
 let starved = neither * window
