@@ -9,7 +9,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all netlist cosim saves model test sequencer-bench sequencer-reset flow pulse check clean
+.PHONY: all netlist cosim saves model test sequencer-bench sequencer-reset flow pulse review check clean
 
 all: netlist cosim saves model
 
@@ -81,6 +81,12 @@ test:
 pulse: all
 	signoff sim $(CONFIG) pulse --corner $(TYPICAL)
 	$(PYTHON) -m sentrode.plot_pulse build/signoff/sentrode.sim.pulse/spec/pulse doc/pulse_typical.png
+
+# the design review's recorded runs at typical, VDDH 3.0 V, outside CI
+review: all
+	signoff sim benches/review.toml maxwidth --corner $(TYPICAL) --at vdd=3.0
+	signoff sim benches/review.toml dump_early --corner $(TYPICAL) --at vdd=3.0
+	signoff sim benches/review.toml windup --corner $(TYPICAL) --at vdd=3.0
 
 check: all test
 	signoff run $(CONFIG)
