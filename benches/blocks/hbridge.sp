@@ -132,6 +132,10 @@ VLOAD LOAD_METER ACT_S 0
 .meas tran en_ret_max_v max v(RET2) from=50u to=60u
 .meas tran en_ret_end_v find v(RET2) at=52u
 
+* dump held after DUMP falls into IDLE at 87 us
+.meas tran t_dump_hold trig v(DUMP) val={vdd/2} fall=1 td=86.5u targ v(x1.gate_dump) val={vddh/2} rise=1 td=86.5u
+.meas tran t_dump_hold_ns param='t_dump_hold*1e9'
+
 * sink hold: high in IDLE and after VDD is lost, low from WARM to the end of the pulse
 .meas tran idle_hold_v find v(SINK_IDLE) at=30u
 .meas tran warm_hold_max_v max v(SINK_IDLE) from=32.2u to=87u
