@@ -13,7 +13,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot check clean
+.PHONY: crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
 
 all: tools venv netlist cosim saves model
 
@@ -61,12 +61,16 @@ build/model/sentrode_sink.osdi: model/sentrode_sink.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# terminals of every HV device, saved by the whole-circuit benches that print the largest device voltages
-saves: build/save/whole.inc
+# terminals of every HV device, saved by the benches that print the largest device voltages
+saves: build/save/whole.inc build/save/hbridge.inc
 
 build/save/whole.inc: benches/pulse.sp $(NETLISTS) | venv
 	@mkdir -p build/save
 	$(PYTHON) -m sentrode.stress $< --saves > $@
+
+build/save/hbridge.inc: benches/blocks/hbridge.sp $(NETLISTS) | venv
+	@mkdir -p build/save
+	$(PYTHON) -m sentrode.stress $< --instance x1 --saves 'v(vddh)' > $@
 
 # self-checking RTL testbenches; vvp's exit code and the printed counts both count
 sequencer-bench: | build/tb
@@ -100,6 +104,12 @@ pulse: all
 # the datasheet's copy of the plot is refreshed on purpose, never by a plain run
 pulse-plot: pulse
 	cp build/pulse_typical.png doc/pulse_typical.png
+
+# the design review's recorded runs at typical, VDDH 3.0 V, outside CI
+review: all
+	signoff sim benches/review.toml maxwidth --corner $(TYPICAL) --at vdd=3.0
+	signoff sim benches/review.toml dump_early --corner $(TYPICAL) --at vdd=3.0
+	signoff sim benches/review.toml windup --corner $(TYPICAL) --at vdd=3.0
 
 check: all test
 	signoff run $(CONFIG)
