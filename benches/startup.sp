@@ -16,7 +16,8 @@ vddh vddh 0 pwl(0 0 5u 0 7u {vdd} 73u {vdd} 75u 0 79u 0 81u {vdd})
 vddl vddl 0 pwl(0 0 1u 0 3u {vddl} 73u {vddl} 75u 0 83u 0 85u {vddl}
 + 165u {vddl} 166u 0 175u 0 177u {vddl})
 vbuffer vbuffer 0 pwl(0 0 1u 0 3u {vddl} 73u {vddl} 75u 0 83u 0 85u {vddl})
-iref vddh iref 5u
+* the reference is on only while VDDH is up, as one powered from VDDH would be
+iref vddh iref pwl(0 0 7u 0 7.1u 5u 73u 5u 73.1u 0 81u 0 81.1u 5u)
 
 * the sequencer leaves reset through four shorting cycles, so TRIG comes later
 vclock clock_source 0 pulse(0 {vddl} 500n 5n 5n 495n 1u)
