@@ -13,7 +13,8 @@
 vddh vddh 0 pwl(0 0 2u {vdd} 12u {vdd} 14u 0 18u 0 20u {vdd})
 vddl vddl 0 pwl(0 0 2u {vddl} 12u {vddl} 14u 0 22u 0 24u {vddl})
 vbuffer vbuffer 0 pwl(0 0 2u {vddl} 12u {vddl} 14u 0 22u 0 24u {vddl})
-iref vddh iref 5u
+* the reference is on only while VDDH is up, as one powered from VDDH would be
+iref vddh iref pwl(0 0 2u 0 2.1u 5u 12u 5u 12.1u 0 20u 0 20.1u 5u)
 
 vclock clock_source 0 pulse(0 {vddl} 500n 5n 5n 495n 1u)
 vreset reset_source 0 pwl(0 0 4.2u 0 4.205u {vddl} 11.2u {vddl} 11.205u 0 25.2u 0 25.205u {vddl})

@@ -11,7 +11,8 @@
 vddh vddh 0 pwl(0 0 2u {vdd})
 vddl vddl 0 pwl(0 0 2u {vddl})
 vbuffer vbuffer 0 pwl(0 0 2u {vddl})
-iref vddh iref 5u
+* the reference starts once VDDH is up, as one powered from VDDH would
+iref vddh iref pwl(0 0 2u 0 2.1u 5u)
 
 vclock clock_source 0 pulse(0 {vddl} 500n 5n 5n 495n 1u)
 vreset reset_source 0 pwl(0 0 4.2u 0 4.205u {vddl})

@@ -13,7 +13,8 @@
 vddh vddh 0 pwl(0 0 2u {vdd})
 vddl vddl 0 pwl(0 0 2u {vddl} 25u {vddl} 26u 0 35u 0 37u {vddl})
 vbuffer vbuffer 0 pwl(0 0 2u {vddl})
-iref vddh iref 5u
+* the reference starts once VDDH is up, as one powered from VDDH would
+iref vddh iref pwl(0 0 2u 0 2.1u 5u)
 
 * cathodic phase from 18.5 to 38.5 us
 vclock clock_source 0 pulse(0 {vddl} 500n 5n 5n 495n 1u)
