@@ -31,11 +31,7 @@ RDUMP DUMP_SOURCE DUMP 1k
 RSHORT SHORT_SOURCE SHORT 1k
 
 VMAIN VDDH VDDH_MAIN 0
-<<<<<<< HEAD
-X1 SINK E_ACT E_RET CATH ANOD DUMP SHORT PWR_OK VDD VDDH_MAIN VSS sentrode_hbridge
-=======
 X1 SINK E_ACT E_RET CATH ANOD DUMP SHORT ENH PWR_OK SINK_IDLE VDD VDDH_MAIN VSS sentrode_hbridge
->>>>>>> bridge
 RELECTRODE E_ACT ELECTRODE 2k
 CELECTRODE ELECTRODE E_RET 100n
 XPWR PWR_OK VSS cparasitic C=50f
@@ -65,11 +61,7 @@ RCATHS CATH_STATIC_SOURCE CATH_STATIC 1k
 RANODS ANOD_STATIC_SOURCE ANOD_STATIC 1k
 ROFF OFF 0 1k
 VSINKS SINK_STATIC 0 0.35
-<<<<<<< HEAD
-XS SINK_STATIC ACT_S RET_S CATH_STATIC ANOD_STATIC OFF OFF PWR_OK_S VDD VDDH VSS sentrode_hbridge
-=======
 XS SINK_STATIC ACT_S RET_S CATH_STATIC ANOD_STATIC OFF OFF ENH PWR_OK_S IDLE_S VDD VDDH VSS sentrode_hbridge
->>>>>>> bridge
 RLOAD RET_S LOAD_METER {(vddh-0.45)/1m}
 VLOAD LOAD_METER ACT_S 0
 
