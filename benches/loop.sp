@@ -7,8 +7,10 @@ loop gain of the main and replica loops
 .include ../build/netlist/sentrode_bias.spice
 .include ../build/netlist/sentrode_dac.spice
 .include ../build/netlist/sentrode_core.spice
+.include ../build/netlist/sentrode_hbridge.spice
 .param vdd=3.3 vddl=1.2
 .csparam vlogic={vddl}
+.csparam vsupply={vdd}
 .options method=gear reltol=1e-4
 
 * supplies and reference
@@ -17,8 +19,16 @@ vlog vdd 0 {vddl}
 iref 0 iref 5u
 ven en_drive 0 {vddl}
 ren en_drive en 1k
-vpwr pwr_drive 0 {vdd}
-rpwr pwr_drive pwr_ok 1k
+
+* bridge held in the cathodic phase, each control through 1 kOhm
+vcath cath_drive 0 {vddl}
+rcath cath_drive cath 1k
+vanod anod_drive 0 0
+ranod anod_drive anod 1k
+vdump dump_drive 0 0
+rdump dump_drive dump 1k
+vshort short_drive 0 0
+rshort short_drive short 1k
 
 * code bits, each through 1 kOhm
 vc0 code0_drive 0 0
@@ -54,6 +64,7 @@ xcy y 0 cparasitic C=30f
 xcvg2 vg2 0 cparasitic C=30f
 xcvgrc vgrc 0 cparasitic C=30f
 xcvdac vdac 0 cparasitic C=50f
+xmhold vg2 sink_idle 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 
 * Tian's probes: a series voltage and a shunt current injection at each op-amp output, one at a time
 vprobe_main vg2 vg2a dc 0 ac 0
@@ -61,11 +72,36 @@ iprobe_main 0 vg2 dc 0 ac 0
 vprobe_servo vgrc vgrca dc 0 ac 0
 iprobe_servo 0 vgrc dc 0 ac 0
 
-vsink sink 0 1.5
+* sink loaded by the bridge and the electrode
+xbridge sink e_act e_ret cath anod dump short enh pwr_ok sink_idle vdd vddh 0 sentrode_hbridge
+xcsink sink 0 cparasitic C=150f
+
+* The bridge's own operating point does not converge at ss without a start on its cathodic state.
+.nodeset v(xbridge.bridge_enable)={vdd} v(xbridge.bridge_enable_n)=0
+.nodeset v(xbridge.cath_h)={vdd} v(xbridge.cath_hn)=0 v(xbridge.anod_h)=0 v(xbridge.anod_hn)={vdd}
+.nodeset v(xbridge.dump_h)=0 v(xbridge.dump_hn)={vdd} v(xbridge.short_h)=0 v(xbridge.short_hn)={vdd}
+.nodeset v(xbridge.gate_low_act)={vdd} v(xbridge.gate_high_ret)=0 v(xbridge.gate_dump)={vdd}
+.nodeset v(xbridge.gate_low_ret)=0 v(xbridge.gate_high_act)={vdd}
+.nodeset v(xbridge.gate_short_act)=0 v(xbridge.gate_short_ret)=0
+
+* electrode
+relectrode e_act electrode_mid 2k
+celectrode electrode_mid e_ret 100n
+
+* The capacitor's DC voltage is set through 1 GH, which is open above a few microhertz, so each
+* operating point stands for one instant of a slow cathodic phase.
+lcharge electrode_mid charge 1g
+vcharge charge e_ret 0
+
+* SINK is held through 1 GH at the voltage where the hold carries no current, found by a DC
+* sweep below, because the ss corner's operating point does not converge with SINK left free.
+vsteer steer 0 1.5
+lsteer steer sink 1g
 
 .control
 set num_threads=1
 let vhigh = vlogic
+let supply = vsupply
 
 * code 1
 alter vc0 dc = $&vhigh
@@ -76,6 +112,26 @@ alter vc4 dc = 0
 alter vc5 dc = 0
 alter vc6 dc = 0
 alter vc7 dc = 0
+
+* capacitor 20 us into the phase
+let charge = -10u*20u/100n
+alter vcharge dc = $&charge
+
+* free SINK voltage
+let top = supply - 0.05
+dc vsteer 1.5 $&top 10m
+let sink_free = 0
+meas dc sink_free when i(vsteer)=0
+let low = sink_free - 10m
+let high = sink_free + 10m
+dc vsteer $&low $&high 0.2m
+let sink_fine = 0
+meas dc sink_fine when i(vsteer)=0
+if sink_fine = 0
+  echo "no free SINK voltage at code 1"
+  quit 1
+end
+alter vsteer dc = $&sink_fine
 
 * main loop
 alter @vprobe_main[acmag] = 1
@@ -128,6 +184,25 @@ alter vc4 dc = $&vhigh
 alter vc5 dc = $&vhigh
 alter vc6 dc = $&vhigh
 alter vc7 dc = $&vhigh
+
+* The 2 kOhm drop alone is 5.1 V here, so the capacitor is taken as charged the other way, by
+* the voltage that leaves SINK at 0.5 V, above the 0.35 V where the sink must still hold its current.
+alter vsteer dc = 0.5
+let low = 0.1 - supply + 2.55m*2k
+let high = low + 1.2
+dc vcharge $&low $&high 10m
+let charge_free = -10
+meas dc charge_free when i(vsteer)=0
+let low = charge_free - 10m
+let high = charge_free + 10m
+dc vcharge $&low $&high 0.2m
+let charge_fine = -10
+meas dc charge_fine when i(vsteer)=0
+if charge_fine = -10
+  echo "no capacitor voltage for SINK at 0.5 V at code 255"
+  quit 1
+end
+alter vcharge dc = $&charge_fine
 
 * main loop
 alter @vprobe_main[acmag] = 1
