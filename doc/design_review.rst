@@ -110,3 +110,146 @@ that run is not built yet.
        DUMP follows its own command.
      - the project's own row idle_supply: current from both supplies in IDLE
        after a code-100 pulse, at most 200 uA at every corner (pulse bench)
+
+Review of the first landed circuit
+----------------------------------
+
+A second review read the netlists and waveforms of the first whole circuit at
+tt and at ff, 85 C, VDDH 3.6 V, ran 20 mismatch samples at typical, and tried a
+new user's set-up. Its findings and their repairs are below. Where a covering
+run gives a figure, the figure comes from the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - C1
+     - In the interlock, the device gated by a weakly held sense node sat next
+       to the stack output, so the stack node's charge landed on the sense
+       node. HIGH_ON_ACT and HIGH_ON_RET reached -0.85 V at tt, VDDH 3.0 V and
+       -1.1 V at ff, 85 C, 3.6 V (|V_DS| 4.71 V, |V_GS| 4.31 V). The low-side
+       gates dipped to -0.45 V when the shorts closed.
+     - risks silicon
+     - Every device gated by a sense node sits at the rail end of its stack,
+       the dump's sense node is buffered before it enters a stack, and each
+       low-side gate is clamped to VSS by a 1/0.6 um NMOS once it is off.
+     - hbridge block bench at tt, ss, ff and the sf crossing (sense nodes
+       within 0.24 V of the rails); the project's own rows
+       pulse_device_excess and pulse_rail_excess at 0.2 V, not yet met (0.40
+       to 0.43 V, from stack-node channel charge and the level shifters'
+       latch nodes)
+   * - C2
+     - The driven pin's high side closed before the return pin's low side, so
+       the floating return pin rose to VDDH plus the stored I*T/C: 3.43 V at
+       tt, 3.0 V and 3.99 V at ff, 85 C, 3.6 V.
+     - risks silicon
+     - At a phase start the return pin's low side closes first with the dump
+       still on, the driven pin's high side closes once that low side
+       conducts, and the dump opens once the high side is fully on.
+     - pulse bench: E_RET peaks at 3.10 V at tt, 3.0 V and 3.75 V at ff,
+       3.6 V, 0.10 to 0.18 V above VDDH at the start of ANODIC (listed in
+       signoff/pending)
+   * - C3
+     - The DAC's steering broke before it made at the major carries: the
+       steering nodes jumped 0.38 V and the cascode gate VC 43 mV, and
+       mismatch sample 3 stopped on a timestep too small at the step from
+       code 39 to 40, which left DNL and monotonicity unmeasured.
+     - blocks rows
+     - A DAC level shifter of its own drives each steering gate from its own
+       latch node with a slow rise and a fast fall, so the switch that turns
+       on closes first.
+     - rows dnl and monotonic over all 20 samples (0.304 LSB, no step that
+       does not rise); dac_carry block bench at three corners (steering nodes
+       within 33 mV)
+   * - C4
+     - Full scale followed the random offset between X and Y at 1.1 % per
+       mV: sigma 4.8 %, from -10.7 % to +9.8 % over 20 samples.
+     - degrades the product
+     - Both op-amps' input stages were resized (loads 2/16 um, followers
+       64/4 um, their sources 16/16 um, pair 36/3 um), which gives
+       sigma(V_X - V_Y) of 1.13 mV and a full-scale sigma of 1.29 %.
+     - the project's own row full_scale_spread: three sigma of the signed
+       full-scale error over 20 samples within 5 %
+   * - C5
+     - EN low stopped the sink at once, but the bridge kept its phase state
+       until the sequencer's break cycle, 1.1 to 2.0 us later, with both pins
+       floating near VDDH.
+     - degrades safety
+     - The bridge's level shifters and its short request are enabled by ENH
+       as well as by the VDD-present detector, so EN low forces the safe
+       state in the HV domain.
+     - enable_drop bench with the project's own rows enable_safe (0.2 us) and
+       enable_charge; hbridge block bench (safe within 15 ns at tt, ss, ff
+       and sf)
+   * - C6
+     - In IDLE the sink had no path and the main op-amp drove M2's gate to
+       its clamp. When WARM closed DUMP at code 255 the sink drew over 5 mA
+       from VDDH for 0.4 us (9.6 mA peak).
+     - wastes supply
+     - The bridge flags SINK_IDLE while neither the dump nor a low side
+       conducts, and a 1/0.6 um NMOS in the core holds M2's gate at VSS
+       meanwhile.
+     - make review, case windup at tt, VDDH 3.0 V, code 255 (2.70 mA peak
+       against 2.67 mA settled); the pulse bench prints the peak VDDH current
+       at WARM and at the phase edges
+   * - C7
+     - The loop bench held SINK with an ideal source. With the electrode
+       reached through the low side, the main loop at code 255 moved from
+       1.42 to 1.04 MHz and from 83.6 to 78.9 degrees.
+     - degrades margin
+     - SINK is loaded with the bridge in its cathodic state and the
+       electrode, at an operating point where the DC hold on SINK carries no
+       current. At code 255 the electrode is taken as charged so that SINK
+       sits at 0.5 V, since no mid-phase charge keeps a 2.55 mA sink in
+       compliance through 2 kOhm.
+     - loop rows at tt, ss and ff (main loop 82.7 degrees or more, replica
+       loop 57.3 degrees or more)
+   * - C8
+     - make pulse, the first command a new user runs, failed on a fresh
+       machine because the post steps called a Python without scipy. The
+       README's results came from an earlier revision.
+     - user-facing
+     - The Makefile sets up its own Python environment in build/venv and puts
+       it first on the path of every step, checks PDK_ROOT and the machine's
+       tools before netlisting, and writes the plot into build/. The results
+       table is written from one named run.
+     - make pulse on a fresh clone with an empty HOME
+   * - C9
+     - CI took 53 minutes against 30, set by the start-up bench at ss (42
+       minutes in one 240 us transient).
+     - blocks the check
+     - The clock reaches the sequencer's bridge through 1 kOhm into a flop's
+       load instead of a kit buffer, the whole-circuit decks factor with KLU,
+       the start-up bench is split into one bench for each case, and the
+       linearity bench spends fewer points at its code edges.
+     - CI time of the landing
+   * - C10
+     - The linearity bench's samples ran ahead of the operating points by up
+       to 0.09 LSB at code 128, against the 0.03 LSB it stated.
+     - degrades margin
+     - Holds of 1.2 us + 7 us/sqrt(code) with the step capped at 0.25 us.
+     - operating-point deck of linearity_gen.py at 8 codes and three corners
+       (within 0.028 LSB)
+
+The review's two recorded runs of the plan's findings are made by
+``make review`` (configuration benches/review.toml, outside CI), at tt and
+VDDH 3.0 V.
+
+R6, maximum width. A full 400/6/400 us run was not made. A stand-in of code 40,
+40/6/40 us into 2 kOhm and 10 nF has the same I*T/C of 1.6 V and the same T/RC.
+E_RET reached 3.63 V, 0.63 V above VDDH, and stayed more than 0.3 V above it for
+10.7 us. About 0.60 nC went back into VDDH through the high side's drain
+junction (about 6 nC at 100 nF), the net charge was 3.78 %, and the current
+settled 9.3 us after the anodic start. The safe widths belong in the datasheet,
+which is not written yet.
+
+R7, DUMP early. With CATH and ANOD rising 50 ns after DUMP falls, the sink did
+not starve (SINK stayed at 0.91 V or more), the current peaked at 1.0012 mA,
+settled in 0.104 us, and the net charge was 0.011 %. Before the bridge held the
+dump for about 150 ns after DUMP falls, the same case settled in 0.55 us with
+15 % and 18 % overshoot.
