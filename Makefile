@@ -97,8 +97,8 @@ test: venv
 
 # code-100 pulse at the typical corner, with its plot
 pulse: all
-	signoff sim $(CONFIG) pulse --corner $(TYPICAL)
-	$(PYTHON) -m sentrode.plot_pulse build/signoff/sentrode.sim.pulse/spec/pulse build/pulse_typical.png
+	signoff sim $(CONFIG) pulse --corner $(TYPICAL) --at vdd=3.0
+	$(PYTHON) -m sentrode.plot_pulse build/signoff/sentrode.sim.pulse/spec/pulse/$(TYPICAL)_vdd_3.0 build/pulse_typical.png
 	@echo "plot: build/pulse_typical.png"
 
 # the datasheet's copy of the plot is refreshed on purpose, never by a plain run

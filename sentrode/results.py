@@ -1,6 +1,5 @@
 import argparse
 import csv
-import math
 import re
 import sys
 import tomllib
@@ -50,11 +49,11 @@ def values(path):
 
 
 def worst(row, numbers):
-    """The value a row is judged on: the largest against a max, the least against a min, the span for 3sigma."""
+    """The value a row is judged on: the largest against a max, the least against a min.
+
+    signoff writes a 3sigma row as its two ends already, so those are shown as a span."""
     if row.get("statistic") == "3sigma":
-        mean = sum(numbers) / len(numbers)
-        sigma = math.sqrt(sum((x - mean) ** 2 for x in numbers) / (len(numbers) - 1)) if len(numbers) > 1 else 0.0
-        return f"{mean - 3 * sigma:.3g} to {mean + 3 * sigma:.3g}"
+        return f"{min(numbers):.3g} to {max(numbers):.3g}"
     pick = min if "min" in row and "max" not in row else max
     return f"{pick(numbers):.4g}"
 

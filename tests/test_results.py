@@ -21,8 +21,9 @@ def test_worst_is_the_least_against_a_min_and_largest_against_a_max():
     assert worst({"max": 0.9}, [0.30, 0.10]) == "0.3"
 
 
-def test_three_sigma_is_a_span_about_the_mean():
-    assert worst({"min": -5, "max": 5, "statistic": "3sigma"}, [1.0, -1.0]) == "-4.24 to 4.24"
+def test_three_sigma_shows_the_two_ends_signoff_wrote():
+    assert worst({"min": -5, "max": 5, "statistic": "3sigma"}, [3.97, -3.75]) == "-3.75 to 3.97"
+    assert worst({"min": -5, "max": 5, "statistic": "3sigma"}, [-3.75, 3.97]) == "-3.75 to 3.97"
 
 
 def test_table_prints_rows_and_marks_rows_without_values():
