@@ -95,9 +95,10 @@ crossings: all
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# code-100 pulse at the typical corner, with its plot
+# code-100 pulse at the typical corner, with its plot; a row not met still leaves
+# its waveform, so the plot is made and make check judges the rows
 pulse: all
-	signoff sim $(CONFIG) pulse --corner $(TYPICAL) --at vdd=3.0
+	signoff sim $(CONFIG) pulse --corner $(TYPICAL) --at vdd=3.0 || echo "some rows above are not met; make check holds them against signoff/pending"
 	$(PYTHON) -m sentrode.plot_pulse build/signoff/sentrode.sim.pulse/spec/pulse/$(TYPICAL)_vdd_3.0 build/pulse_typical.png
 	@echo "plot: build/pulse_typical.png"
 

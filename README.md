@@ -12,6 +12,8 @@ output current follows M1's conductance. M1's gate is set by a replica branch
 at 1/50 scale, into which the DAC current flows, so M1 carries 50 times the DAC
 current whatever its mobility or threshold. An H-bridge steers the one sink
 through the cathodic and anodic phases and shorts the electrode between pulses.
+While the sink has no path, the bridge flags SINK_IDLE and the core holds M2's
+gate low, so the loop does not wind up between pulses.
 
 ```
  IREF 5 uA --> bias --> V_SET (rppd 16 kOhm) ------------+----------------+
@@ -21,58 +23,161 @@ through the cathodic and anodic phases and shorts the electrode between pulses.
              Y --> op-amp (servo) --> MRC gate <----------+                |
    output:   SINK - M2 - X - M1 - VSS                                      |
              X --> op-amp (main) --> M2 gate <-----------------------------+
- CATH ANOD DUMP SHORT --> hbridge: E_ACT, E_RET <--> SINK
+ CATH ANOD DUMP SHORT EN --> hbridge: E_ACT, E_RET <--> SINK, SINK_IDLE --> core
  sequencer (rtl/sequencer.sv) --> CODE, CATH, ANOD, DUMP, SHORT
 ```
 
+## Pins
+
+The top cell `sentrode` (`xschem/sentrode.sch`):
+
+| pin | domain | function |
+|---|---|---|
+| VDDH | 3.0 to 3.6 V | electrode and analog supply |
+| VDD | 1.08 to 1.32 V | logic supply |
+| VSS | 0 V | ground |
+| IREF | VDDH | 5 uA reference current into the pin |
+| EN | VDD | bias, replica and sink on; low forces the bridge's safe state at once |
+| CODE0 to CODE7 | VDD | DAC code, 10 uA for each LSB, from the sequencer |
+| CATH, ANOD | VDD | cathodic and anodic phase, from the sequencer |
+| DUMP | VDD | sink current into the dump between phases, from the sequencer |
+| SHORT | VDD | both electrodes shorted to VSS, from the sequencer |
+| E_ACT, E_RET | VDDH | active and return electrode |
+
+In the safe state both high sides, both low sides and the dump are off and both
+shorts are on. The bridge enters it while VDD is absent or EN is low.
+
+The sequencer `sequencer` (`rtl/sequencer.sv`, for sg13g2_stdcell, 1 MHz
+clock):
+
+| pin | width | direction | function |
+|---|---|---|---|
+| clk | 1 | in | clock |
+| rst_n | 1 | in | asynchronous reset, active low |
+| en | 1 | in | enable; low ends a pulse through one break cycle |
+| trig | 1 | in | starts a pulse from IDLE; ignored while busy |
+| code_in | 8 | in | amplitude code, followed by code while idle |
+| t_cath, t_anod | 10 each | in | cathodic and anodic widths in clock cycles |
+| t_gap, t_short | 8 each | in | interphase and shorting widths in clock cycles |
+| code | 8 | out | DAC code to CODE0 to CODE7, held while busy |
+| cath, anod, dump, short | 1 each | out | bridge controls to CATH, ANOD, DUMP and SHORT |
+| busy | 1 | out | a pulse is running |
+| phase | 3 | out | state: 0 IDLE, 1 WARM, 2 CATHODIC, 3 INTERPHASE, 4 ANODIC, 5 SHORTING |
+
 ## Results
 
-Every figure below is from the schematic netlists (bias, dac, core and hbridge on
-transistors, the sequencer in Icarus under ngspice's d_cosim), none from an
-extracted layout, since nothing is drawn yet. The rows were run by `signoff run
-signoff/sentrode.toml` on 2026-12-20 on an earlier revision with the same circuits. The start-up
-figures come from a later whole run (`.ci/run` on a clean clone), in which the
-start-up bench at ss did not finish within its 30 minutes; it now has 90. The INL figures come from
-`signoff sim signoff/sentrode.toml linearity` runs of the same day, at tt and ss
-with the trapezoidal rule and at ff with Gear integration, which the linearity
-bench now uses throughout. The CI run of this revision prints every figure
-again. Settling, charge and the function rows run at VDDH = 3.0 V at every
-corner.
+Every figure below comes from one run of `make check` (`.ci/run` on a clean
+clone of commit 7c35a9a, with an empty HOME), whose circuits and benches are
+those of this revision. All figures are from the schematic netlists (bias, dac,
+core and hbridge on transistors with estimated wire loads, the sequencer in
+Icarus under ngspice's d_cosim), none from an extracted layout, since nothing
+is drawn yet. A row with an `at` VDDH runs at that supply at every corner; the
+others run at the corner's own VDDH in the heading. Rows held at one corner,
+and the mismatch rows (20 fixed-seed samples at typical), fill only the first
+column. The table and the row descriptions below it are written by
+`python3 -m sentrode.results signoff/sentrode.toml VALUES`, from the run's
+`values.csv`.
 
-| row | limit | tt 27 C | ss -20 C | ff 85 C |
-|---|---|---|---|---|
-| rout (MOhm) | >= 1 | 26.2 | 37.6 | 9.9 |
-| compliance (%) | <= 1 | 0.0011 | 0.0008 | 0.0027 |
-| full_scale (%, stretch) | <= 10 | 0.002 | 0.000 | 0.006 |
-| inl (LSB) | <= 2 | 0.020 | 0.021 | 0.057 |
-| settling (us) | <= 1.5 | 0.057 | 0.103 | 0.067 |
-| net_charge (%) | <= 0.5 | 0.011 | 0.009 | 0.013 |
-| net_charge_stretch (%, stretch) | <= 0.1 | 0.011 | 0.009 | 0.013 |
-| function (%) | <= 20 (3 at tt) | 0.007 | 0.007 | 0.008 |
-| phase_margin_code1 (deg) | >= 50 | 76.5 | 81.2 | 72.7 |
-| phase_margin_code255 (deg) | >= 50 | 83.6 | 84.7 | 82.8 |
-| replica_margin_code1 (deg) | >= 50 | 66.3 | 71.1 | 63.3 |
-| replica_margin_code255 (deg) | >= 50 | 74.7 | 75.6 | 74.9 |
-| startup (us) | <= 20 | 8.61 | not finished | 8.63 |
-| model_agreement (%) | <= 2 | 0.0015 | 0.0004 | 0.0073 |
-| supply_current (uA) | <= 200, tt only | 116.6 | | |
-| idle_supply (uA, the project's own) | <= 200 | 116.3 | 116.4 | 116.2 |
+| row | unit | limit | tt 27 C, VDDH 3.3 V | ss -20 C, VDDH 3.0 V | ff 85 C, VDDH 3.6 V |
+|---|---|---|---|---|---|
+| rout | MOhm | >= 1 | 138 | 260.2 | 18.39 |
+| compliance | % | <= 1 | 0.0001943 | 0.0001305 | 0.001468 |
+| full_scale | % | <= 10 (stretch) | 0.002039 | 7.843e-05 | 0.005569 |
+| inl | LSB | <= 2 | 0.004904 | 0.003424 | 0.00936 |
+| dnl | LSB | <= 0.9 | 0.3043 |  |  |
+| inl_mismatch | LSB | <= 2 (stretch) | 0.5091 |  |  |
+| monotonic | steps | <= 0 | 0 |  |  |
+| settling | us | <= 1.5 | 0.1061 | 0.06743 | 0.2347 |
+| net_charge | % | <= 0.5 | 0.007809 | 0.009627 | 0.01148 |
+| net_charge_stretch | % | <= 0.1 (stretch) | 0.007809 | 0.009627 | 0.01148 |
+| function_typical | % | <= 3 | 0.008015 |  |  |
+| function | % | <= 20 | 0.008015 | 0.007752 | 0.01155 |
+| supply_current | uA | <= 200 | 116 |  |  |
+| phase_margin_code1 | deg | >= 50 | 89.62 | 96.99 | 82.65 |
+| phase_margin_code255 | deg | >= 50 | 85.79 | 88.62 | 85.21 |
+| replica_margin_code1 | deg | >= 50 | 57.34 | 58.61 | 59.55 |
+| replica_margin_code255 | deg | >= 50 | 81.27 | 88.69 | 75.26 |
+| startup | us | <= 20 | 8.603 | 8.571 | 8.715 |
+| model_agreement | % | <= 2 | 0.001405 | 0.0004929 | 0.007327 |
+| sequencer_bench | checks | <= 0 | 0 |  |  |
+| sequencer_reset | outputs | <= 0 | 0 |  |  |
+| slack_slow | ns | >= 0 | 0.601 |  |  |
+| slack_fast | ns | >= 0 | 0.192 |  |  |
+| routing | violations | <= 0 | 0 |  |  |
+| full_scale_spread | % | 3 sigma within -5 and 5 | -3.75 to 3.97 |  |  |
+| idle_supply | uA | <= 200 | 115.7 | 115.7 | 115.7 |
+| startup_reverse | us | <= 20 | 8.599 | 8.571 | 8.715 |
+| vdd_loss_supply | uA | <= 200 | 5.098 | 5.077 | 5.14 |
+| enable_safe | us | <= 0.2 | 0.01901 | 0.02049 | 0.01901 |
+| enable_charge | pC | <= 200 | 18.4 | 17.87 | 20.01 |
+| code_step_up | us | <= 8 | 0.994 | 0.9693 | 1.869 |
+| pulse_device_excess | V | <= 0.2 | 0.4133 | 0.4502 | 0.4327 |
+| pulse_rail_excess | V | <= 0.2 | 0.4158 | 0.451 | 0.4327 |
+| startup_device_excess | V | <= 0.2 | 1.2 | 1.08 | 1.32 |
+| startup_rail_excess | V | <= 0.2 | 1.2 | 1.08 | 1.32 |
+| startup_reverse_device_excess | V | <= 0.2 | 2.152 | 1.844 | 2.455 |
+| startup_reverse_rail_excess | V | <= 0.2 | 1.868 | 1.507 | 2.234 |
+| vdd_loss_device_excess | V | <= 0.2 | 0.6055 | 0.639 | 0.5586 |
+| vdd_loss_rail_excess | V | <= 0.2 | 0.6528 | 0.6903 | 0.6024 |
+| enable_drop_device_excess | V | <= 0.2 | 0.4219 | 0.4784 | 0.4323 |
+| enable_drop_rail_excess | V | <= 0.2 | 0.4491 | 0.509 | 0.4323 |
 
-DNL, monotonicity and the stretch row of INL with mismatch are taken over 20
-fixed-seed samples at tt. In the linearity runs above, the samples that the
-trapezoidal rule finished gave DNL of at most 0.31 LSB and no step that does not
-rise, and samples 4 and 14, run with Gear, gave INL of 0.42 and 0.51 LSB. The
-CI run gives these rows over all 20 samples. The sequencer's rows are met: its self-checking
-testbench makes 10,800 checks with no failure, no output is unknown after reset,
-and through the kit's OpenROAD flow it routes with no violation, with 0.601 ns
-of slack at the slow corner and 0.192 ns at the fast one after a 5% derate.
-Rows that are not met, and parts not built yet, stand in `signoff/pending`.
+- rout: output resistance at code 255, least over 0.5 to 2.5 V at the sink output, extracted core.
+- compliance: largest change of I_OUT at code 255 from its value at 1.5 V, over 0.35 to 1.5 V, extracted core.
+- full_scale: untrimmed I_OUT at code 255 and 1.5 V against 2.55 mA.
+- inl: largest |INL| over codes 0 to 255 after best-fit gain and offset, untrimmed.
+- dnl: largest |DNL| over codes 0 to 255, fixed-seed mismatch at typical (over 20 fixed-seed mismatch samples).
+- inl_mismatch: largest |INL| in the fixed-seed mismatch run at typical (over 20 fixed-seed mismatch samples).
+- monotonic: code steps whose current does not rise, fixed-seed mismatch at typical (over 20 fixed-seed mismatch samples).
+- settling: longest time after any of the four phase edges until the electrode current stays within 1% of its final value (at VDDH 3 V at every corner).
+- net_charge: |cathodic minus anodic charge| over the cathodic phase charge, before shorting (at VDDH 3 V at every corner).
+- net_charge_stretch: the same, to a tenth (at VDDH 3 V at every corner).
+- function_typical: mean cathodic and anodic current at code 100 against 1.00 mA, whole circuit on transistors (at VDDH 3 V at every corner).
+- function: mean cathodic and anodic current at code 100 against 1.00 mA, whole circuit on transistors (at VDDH 3 V at every corner).
+- supply_current: current from VDDH and VDD, less the stimulus, at code 255 during a phase.
+- phase_margin_code1: phase margin of the regulation loop at code 1, extracted core.
+- phase_margin_code255: phase margin of the regulation loop at code 255, extracted core.
+- replica_margin_code1: phase margin of the replica servo loop at code 1, extracted core.
+- replica_margin_code255: phase margin of the replica servo loop at code 255, extracted core.
+- startup: VDDH and VDD ramped from zero, then EN: time from EN until the code-100 current is within 1% of its final value.
+- model_agreement: Verilog-A model against the transistors: full-scale current at code 255 and 1.5 V.
+- sequencer_bench: failed checks of the self-checking sequencer testbench.
+- sequencer_reset: sequencer outputs unknown after reset, Icarus.
+- slack_slow: worst setup and hold slack at the slow corner after routing.
+- slack_fast: worst setup and hold slack at the fast corner after routing.
+- routing: detailed-routing and DRC violations of the routed sequencer.
+- full_scale_spread: signed error of I_OUT at code 255 and 1.5 V against 2.55 mA, mean plus and minus three sigma over the fixed-seed mismatch run at typical, set by the random offset between X and Y (over 20 fixed-seed mismatch samples).
+- idle_supply: current from VDDH and VDD in IDLE after a code-100 pulse, where a dump switch left closed would draw the sink current (at VDDH 3 V at every corner).
+- startup_reverse: both supplies cycled off and brought back with VDDH before VDD, then EN, and the time from EN until the code-100 current is within 1% of its final value, held to the start-up limit of the specification.
+- vdd_loss_supply: mean VDDH current while VDD is lost in a code-100 cathodic phase, where a sink left on would draw the phase current.
+- enable_safe: time from EN falling in a code-100 cathodic phase until both high sides, both low sides and DUMP are off and both shorts on, which must not wait for the sequencer's 1 us clock.
+- enable_charge: cathodic charge through the electrode from EN falling until the bridge is safe, held to the net charge that the specification allows a whole code-100 pulse.
+- code_step_up: V_DAC within 1% of its final value after the code steps from 0 to 255 while idle, inside the 8 cycles of WARM that precede a phase.
+- pulse_device_excess: how far any HV device's |V_GS| or |V_DS| goes beyond VDDH in the code-100 pulse, at the corner's own VDDH.
+- pulse_rail_excess: how far any node of the circuit goes above VDDH or below VSS in the code-100 pulse, at the corner's own VDDH.
+- startup_device_excess: how far any HV device's |V_GS| or |V_DS| goes beyond VDDH while VDD and then VDDH ramp up from zero and the first pulse runs.
+- startup_rail_excess: how far any node of the circuit goes above VDDH or below VSS while VDD and then VDDH ramp up from zero and the first pulse runs.
+- startup_reverse_device_excess: how far any HV device's |V_GS| or |V_DS| goes beyond VDDH while both supplies are cycled off and back with VDDH first and a pulse runs.
+- startup_reverse_rail_excess: how far any node of the circuit goes above VDDH or below VSS while both supplies are cycled off and back with VDDH first and a pulse runs.
+- vdd_loss_device_excess: how far any HV device's |V_GS| or |V_DS| goes beyond VDDH while VDD is lost and comes back in a code-100 cathodic phase.
+- vdd_loss_rail_excess: how far any node of the circuit goes above VDDH or below VSS while VDD is lost and comes back in a code-100 cathodic phase.
+- enable_drop_device_excess: how far any HV device's |V_GS| or |V_DS| goes beyond VDDH while EN falls in a code-100 cathodic phase.
+- enable_drop_rail_excess: how far any node of the circuit goes above VDDH or below VSS while EN falls in a code-100 cathodic phase.
 
-The pulse bench also prints the largest |V_GS| and |V_DS| of any HV device
-(3.57 V and 3.90 V at VDDH 3.0 V) and the pin voltages. Both exceed the supply
-for a few nanoseconds at phase edges, and stand in `signoff/pending`.
+Every row of the specification is met. The project's own rows of device and
+node stress (the ten `*_excess` rows) are not: they stand in
+`signoff/pending` with their reasons, as does everything else not built yet
+(layout, datasheet, the layout fault, trim). That run ended `SIGNOFF FAIL`
+only because `signoff/pending` still listed DNL and monotonicity, which it
+met, and the stress rows, which are now listed. The three planted faults were
+caught. The run took 22 minutes on 8 cores and about 150 core-minutes of
+simulation, most of it in the 23 linearity runs and the whole-circuit benches.
 
-![code-100 pulse at typical](doc/pulse_typical.png)
+The crossings of the ranges that the signoff corners do not pair are in
+`doc/crossings.rst`, and the design review with the second review's findings
+in `doc/design_review.rst`.
+
+![code-100 pulse at typical, VDDH 3.0 V](doc/pulse_typical.png)
 
 ## Use
 
@@ -80,26 +185,44 @@ Two commands do all set-up and the work on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make pulse` | netlists the schematics, builds the sequencer for co-simulation, simulates a code-100 biphasic pulse at the typical corner and writes `doc/pulse_typical.png` |
+| `make pulse` | checks the machine's tools, sets up the Python packages in `build/venv`, netlists the schematics, builds the sequencer for co-simulation, simulates a code-100 biphasic pulse at the typical corner and writes its plot to `build/pulse_typical.png` |
 | `make check` | what CI runs: builds everything from source, runs the pytest cases, runs `signoff run signoff/sentrode.toml` whole and prints `signoff/pending` |
 
-`.ci/run` installs the Debian and Python packages first (`requirements.txt` in a
-virtual environment under `build/`) and then calls `make check`.
+`.ci/run` installs `make` from Debian's packages and calls `make check`. Every
+Python step, the post steps of the benches included, runs in `build/venv`,
+which the Makefile makes from `requirements.txt`.
 
-The project needs these tools of the machine: `signoff` (the sign-off command),
-ngspice 45 with its ivlng co-simulation bridge, Icarus Verilog, xschem and the
-IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
+The project needs these tools of the machine, which no package registry
+serves: the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45
+with its ivlng co-simulation bridge, Icarus Verilog 13 or later (the ivlng
+bridge needs it), xschem, OpenVAF for the Verilog-A model, OpenROAD-flow-scripts
+under `$FLOW_HOME` for `make flow`, and `signoff`, the sign-off command. A
+wrong `PDK_ROOT` or a missing tool stops the build with a message that names
+it, before any netlist is written. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`.
+
+Further targets run what CI does not:
+
+| command | what it does |
+|---|---|
+| `make crossings` | runs each block's shortest testbench at the crossings of the specification's ranges and writes `doc/crossings.rst` |
+| `make review` | the design review's maximum-width and DUMP-early cases and the wind-up case, at typical and VDDH 3.0 V |
+| `make pulse-plot` | copies the plot of `make pulse` into `doc/` on purpose |
+| `make flow` | the sequencer through the kit's OpenROAD flow |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `xschem/` | one schematic and symbol for each block |
+| `xschem/` | one schematic and symbol for each block, every cell named `sentrode_*` |
 | `rtl/` | the sequencer and its co-simulation wrapper |
-| `benches/` | ngspice decks of the specification's rows; `benches/blocks/` holds the block benches |
-| `sentrode/` | measurements that ngspice's `meas` can't make (INL, DNL, settling, charge, start-up, device voltages) |
+| `tb/` | self-checking and reset testbenches of the sequencer for Icarus |
+| `flow/` | the sequencer's configuration and scripts for the kit's OpenROAD flow |
+| `model/` | the Verilog-A model of the sink, compiled by OpenVAF |
+| `benches/` | ngspice decks of the specification's rows, the design review's runs (`review.toml`), and block testbenches in `benches/blocks/` |
+| `sentrode/` | measurements that ngspice's `meas` can't make (INL, DNL, settling, charge, start-up, device voltages), the model bench, the crossing runner and the results table |
 | `tests/` | pytest cases of the measurements, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the specification's limits and the list of open items |
-| `doc/` | design review, notes on design failures, plots |
+| `signoff/` | the configuration, the specification's limits (locked copies) and the list of open items |
+| `doc/` | design review, notes on design failures, the crossing table and plots |
+| `.ci/` | the CI entry point |
