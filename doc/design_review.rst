@@ -62,7 +62,9 @@ that run is not built yet.
        into the electrode.
      - blocks function
      - The shifter is sized for that crossing.
-     - level-shifter block bench at the crossings, run outside CI
+     - level-shifter block bench at the crossings (make crossings, recorded in
+       the crossing table): 4.1 ns rising and 3.6 ns falling at sf, -20 C,
+       VDD 1.08 V, VDDH 3.6 V
    * - R6
      - A phase longer than the electrode's R*C lifts the driven pin above VDDH
        at the next phase. At code 40 and 400/6/400 us, E_RET reaches about
@@ -70,7 +72,8 @@ that run is not built yet.
      - degrades charge balance
      - The datasheet gives the safe widths, and the pulse bench prints the
        highest pin voltage.
-     - a maximum-width case, not built yet (listed as pending)
+     - make review, case maxwidth (figures below); the safe widths wait for
+       the datasheet (listed as pending)
    * - R7
      - A gap of 20 to 40 ns between DUMP opening and a low side closing starves
        M2. The op-amp slews, and the current overshoots by about 20% and takes
@@ -78,8 +81,8 @@ that run is not built yet.
      - degrades settling
      - An HV interlock releases DUMP only once a low side is on, and closes
        DUMP before the low side opens.
-     - rows settling and net_charge; the crossing run with DUMP 50 ns early is
-       not built yet (listed as pending)
+     - rows settling and net_charge; make review, case dump_early (figures
+       below)
    * - R8
      - MR as one small unit has sigma(dV_T) near 2 mV against M1, which gives a
        step of about 0.9 LSB near code 20 at one sigma.
@@ -91,8 +94,8 @@ that run is not built yet.
        105 Ohm, and the code-100 compliance margin at 3.0 V falls to 0.06 V.
      - degrades margin
      - R_on of 60 Ohm or less is met at ss, 85 C and 3.0 V.
-     - rows settling and net_charge at 3.0 V; the hbridge block bench at ss,
-       85 C
+     - rows settling and net_charge at 3.0 V; the hbridge block bench at the
+       ss, 85 C, 3.0 V crossing (44.3 Ohm high side, 37.9 Ohm low side)
    * - R10
      - The stretch net-charge row (40 pC) can't close with 100 pC of edge
        transients.
