@@ -67,7 +67,7 @@ clock):
 ## Results
 
 Every figure below comes from one run of `make check` (`.ci/run` on a clean
-clone of commit 7c35a9a, with an empty HOME), whose circuits and benches are
+clone of commit 73398e3, with an empty HOME), whose circuits and benches are
 those of this revision. All figures are from the schematic netlists (bias, dac,
 core and hbridge on transistors with estimated wire loads, the sequencer in
 Icarus under ngspice's d_cosim), none from an extracted layout, since nothing
@@ -167,11 +167,10 @@ column. The table and the row descriptions below it are written by
 Every row of the specification is met. The project's own rows of device and
 node stress (the ten `*_excess` rows) are not: they stand in
 `signoff/pending` with their reasons, as does everything else not built yet
-(layout, datasheet, the layout fault, trim). That run ended `SIGNOFF FAIL`
-only because `signoff/pending` still listed DNL and monotonicity, which it
-met, and the stress rows, which are now listed. The three planted faults were
-caught. The run took 22 minutes on 8 cores and about 150 core-minutes of
-simulation, most of it in the 23 linearity runs and the whole-circuit benches.
+(layout, datasheet, the layout fault, trim), so the run ended `SIGNOFF OPEN`.
+The three planted faults were caught. The run took 20 minutes on 8 cores and
+about 140 core-minutes of simulation, most of it in the 23 linearity runs and
+the whole-circuit benches.
 
 The crossings of the ranges that the signoff corners do not pair are in
 `doc/crossings.rst`, and the design review with the second review's findings
