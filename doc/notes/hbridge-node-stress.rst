@@ -21,7 +21,7 @@ Cause at the latch nodes
 ------------------------
 
 When a shifter's input switches, the 8/0.6 um pull-down of the latch node that is low turns off, and its channel and gate-to-drain charge pull that node below VSS.
-The only other device on the node is the weak cross-coupled PMOS load, which is still off at that moment, so nothing holds the node.
+The only other device driving the node is the weak cross-coupled PMOS load, which is still off at that moment, so nothing holds the node.
 A bench of sentrode_levelshift alone, with 100 ps input edges through 500 Ohm and the block bench's output loads, showed LA at -0.35 V and LB at -0.40 V at ss, -20 C, 3.0 V.
 
 The stack nodes float while the device at the rail end is off, and they take the channel charge of the device above them when that one turns off.
@@ -31,15 +31,19 @@ What was tried
 
 A 2/0.6 um HV NMOS from each latch node to VSS, gated by the other latch node, was added to sentrode_levelshift and sentrode_dac_levelshift.
 The NMOS on the low node is still on when that node's pull-down turns off, because the other node has not fallen yet, and it sinks the kick.
-In the single-shifter bench the latch nodes then stayed within 0.06 to 0.11 V of VSS at ss, -20 C, 3.0 V and at sf, -20 C, 3.6 V, and within 0.16 to 0.18 V at ff, 85 C, 3.6 V.
-A 1/0.6 um NMOS left 0.21 V at ff.
+In the single-shifter bench a 1/0.6 um NMOS held the latch nodes within 0.11 V of VSS at ss, -20 C, 3.0 V but left 0.21 V at ff, 85 C, 3.6 V.
+The 2/0.6 um NMOS held them within 0.07 V at sf, -20 C, 3.6 V and within 0.18 V at ff.
 The DAC's shifter with the 2/0.6 um NMOS stayed within 0.16 V of VSS at ff.
 The block bench of the level shifter at sf, -20 C, VDD 1.08 V and VDDH 3.6 V gave 4.3 ns rising, 4.3 ns falling and 5.5 ns from ENH to OUT low, against 4.1, 3.6 and 5.0 ns without the NMOS, and OUT stayed low at power-up.
 
 Together with these NMOS, a 4x4 um cap_cmim (24 fF) was added from each of 19 stack nodes to the rail of its stack, 11 PMOS stack nodes to VDDH and 8 NMOS stack nodes to VSS.
-The pulse bench then gave 0.21 V at ss, -20 C, 3.0 V and 0.27 V at ff, 85 C, 3.6 V, while settling, net_charge, function and idle_supply stayed met at both corners.
+The pulse bench then gave 0.21 V at ss, -20 C, 3.0 V, 0.24 V at tt, 27 C, 3.3 V and 0.27 V at ff, 85 C, 3.6 V, against 0.45, 0.41 and 0.43 V before.
+Settling, net_charge, function and idle_supply stayed met at all three corners.
 At ss SHORT_OFF_ACT and SHORT_OFF_RET were left at 0.21 V above VDDH and HIGH_ON_RET at 0.20 V below VSS.
+At tt the DAC's BIT2_N, BIT5_N and BIT6_N were left at 0.22 to 0.24 V above VDDH, and SHORT_OFF_ACT, SHORT_OFF_RET and HIGH_ON_RET at 0.21 V.
 At ff the DAC's BIT2_N, BIT5_N and BIT6_N were left at 0.25 to 0.27 V above VDDH, GATE_LOW_ACT and GATE_LOW_RET at 0.23 V below VSS, DUMP_ON_N at 0.21 V and HIGH_ON_RET at 0.20 V, with about 15 more nodes between 0.17 and 0.20 V.
+The bridge block bench with both changes at ss, -20 C, 3.0 V kept no gap and no overlap.
+In that bench EN_SOURCE of one level shifter fell to -0.30 V when VDD was lost at 110 us, an event the pulse bench does not have, and the bench was not run without the changes to compare.
 A capacitor on a stack node can share its charge with the gate's output when the outer device turns on while the stack node sits at the other rail, and this was not examined beyond the function rows and the bridge block bench.
 
 What is left
