@@ -143,9 +143,11 @@ run gives a figure, the figure comes from the schematic netlists.
        low-side gate is clamped to VSS by a 1/0.6 um NMOS once it is off.
      - hbridge block bench at tt, ss, ff and the sf crossing (sense nodes
        within 0.24 V of the rails); the project's own rows
-       pulse_device_excess and pulse_rail_excess at 0.2 V, not yet met (0.40
-       to 0.43 V, from stack-node channel charge and the level shifters'
-       latch nodes)
+       pulse_device_excess and pulse_rail_excess at 0.2 V, not yet met (0.41
+       to 0.45 V, from stack-node channel charge and the level shifters'
+       latch nodes; a second attempt, described in the note on nodes beyond
+       the rails in the pulse bench, reached 0.21 to 0.27 V and is not
+       adopted)
    * - C2
      - The driven pin's high side closed before the return pin's low side, so
        the floating return pin rose to VDDH plus the stored I*T/C: 3.43 V at
