@@ -67,16 +67,16 @@ clock):
 ## Results
 
 Every figure below comes from one run of `make check` (`.ci/run` on a clean
-clone of commit 73398e3, with an empty HOME), whose circuits and benches are
-those of this revision. All figures are from the schematic netlists (bias, dac,
-core and hbridge on transistors with estimated wire loads, the sequencer in
-Icarus under ngspice's d_cosim), none from an extracted layout, since nothing
-is drawn yet. A row with an `at` VDDH runs at that supply at every corner; the
-others run at the corner's own VDDH in the heading. Rows held at one corner,
-and the mismatch rows (20 fixed-seed samples at typical), fill only the first
-column. The table and the row descriptions below it are written by
-`python3 -m sentrode.results signoff/sentrode.toml VALUES`, from the run's
-`values.csv`.
+clone of commit 12b5ad9, with an empty HOME). Later commits change only
+documents. The plot below comes from the same run. All figures are from the
+schematic netlists (bias, dac, core and hbridge on transistors with estimated
+wire loads, the sequencer in Icarus under ngspice's d_cosim), none from an
+extracted layout, since nothing is drawn yet. A row with an `at` VDDH runs at
+that supply at every corner; the others run at the corner's own VDDH in the
+heading. Rows held at one corner, and the mismatch rows (20 fixed-seed samples
+at typical), fill only the first column. The table and the row descriptions
+below it are written by `python3 -m sentrode.results signoff/sentrode.toml
+VALUES`, from the run's `values.csv`.
 
 | row | unit | limit | tt 27 C, VDDH 3.3 V | ss -20 C, VDDH 3.0 V | ff 85 C, VDDH 3.6 V |
 |---|---|---|---|---|---|
@@ -168,15 +168,15 @@ Every row of the specification is met. The project's own rows of device and
 node stress (the ten `*_excess` rows) are not: they stand in
 `signoff/pending` with their reasons, as does everything else not built yet
 (layout, datasheet, the layout fault, trim), so the run ended `SIGNOFF OPEN`.
-The three planted faults were caught. The run took 20 minutes on 8 cores and
-about 140 core-minutes of simulation, most of it in the 23 linearity runs and
+The three planted faults were caught. The run took 18 minutes on 8 cores and
+about 120 core-minutes of simulation, most of it in the 23 linearity runs and
 the whole-circuit benches.
 
 The crossings of the ranges that the signoff corners do not pair are in
 `doc/crossings.rst`, and the design review with the second review's findings
 in `doc/design_review.rst`.
 
-![code-100 pulse at typical, VDDH 3.0 V](doc/pulse_typical.png)
+![code-100 pulse at typical, VDDH 3.0 V, schematic, from the run of commit 12b5ad9](doc/pulse_typical.png)
 
 ## Use
 
