@@ -8,12 +8,12 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
-BLOCKS := sentrode_levelshift sentrode_dac_levelshift sentrode_vddsense sentrode_interlock sentrode_bias sentrode_dac sentrode_opamp sentrode_outstage sentrode_core sentrode_hbridge sentrode
+BLOCKS := sentrode_levelshift sentrode_dac_levelshift sentrode_vddsense sentrode_interlock sentrode_bias sentrode_dac sentrode_opamp sentrode_sink sentrode_cascode sentrode_outstage sentrode_core sentrode_hbridge sentrode
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
+.PHONY: layout crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
 
 all: tools venv netlist cosim saves model
 
@@ -53,6 +53,15 @@ build/cosim/sequencer_supply.vvp: $(RTL) Makefile | build/cosim
 
 build/cosim/sequencer_startup.vvp: $(RTL) Makefile | build/cosim
 	iverilog -g2012 -s sequencer_cosim -P sequencer_cosim.T_CATH=20 -P sequencer_cosim.T_ANOD=20 -o $@ $(RTL)
+
+# drawn leaves of the core, one script each
+LAYOUTS := sentrode_opamp sentrode_sink sentrode_cascode
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py | venv
+	@mkdir -p build/gds
+	$(PYTHON) $< $@
 
 # behavioural model of the sink
 model: build/model/sentrode_sink.osdi

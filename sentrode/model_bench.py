@@ -6,15 +6,44 @@ from pathlib import Path
 
 from sentrode.table import MeasureError, report
 
+CORE_NETLIST = Path("build/netlist/sentrode_core.spice").resolve()
 CODE_PINS = " ".join(f"code{bit}" for bit in range(8))
 
 
+def subcircuit_names(text):
+    return {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def joiners(netlist, cells):
+    """The levels above the configured cells, with every subcircuit that the cells' netlist already defines left out."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such netlist")
+    defined = subcircuit_names(Path(cells).read_text())
+    kept, skipping = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            skipping = words[1].lower() in defined
+        if not skipping:
+            kept.append(line)
+        if words and words[0].lower() == ".ends":
+            skipping = False
+    text = "\n".join(kept) + "\n"
+    if "sentrode_core" not in subcircuit_names(text) | defined:
+        raise MeasureError(f"{path}: no subcircuit sentrode_core")
+    return text
+
+
 def simulate(folder, name, body):
-    """Run one deck under the corner's header and the configured cells; return its 'name = value' lines."""
+    """Run one deck under the corner's header, the configured cells and the levels above them; return its 'name = value' lines."""
     deck = folder / f"{name}.sp"
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    deck.write_text(f"* model bench: {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    levels = folder / "levels.spice"
+    if not levels.is_file():
+        levels.write_text(joiners(CORE_NETLIST, netlist))
+    deck.write_text(f"* model bench: {name}\n.include {header}\n.include {netlist}\n.include {levels}\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
