@@ -13,7 +13,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: layout crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
+.PHONY: layout kpex pex lvs-cascode crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
 
 all: tools venv netlist cosim saves model
 
@@ -62,6 +62,36 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/kit.py | venv
 	@mkdir -p build/gds
 	$(PYTHON) $< $@
+
+# klayout-pex for the cascode cell, whose isolboxes signoff's own extraction and LVS refuse;
+# it needs Python 3.12 or later, and starts KLayout on every core unless pinned to one
+KPEX_VENV := build/kpex-venv
+KPEX_OUT := build/kpex/sentrode_cascode
+
+kpex: $(KPEX_VENV)/.installed
+
+$(KPEX_VENV)/.installed: requirements-kpex.txt
+	python3.13 -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install -q --disable-pip-version-check -r requirements-kpex.txt
+	touch $@
+
+pex: build/pex/sentrode_cascode.spice
+
+build/pex/sentrode_cascode.spice: build/gds/sentrode_cascode.gds build/netlist/sentrode_cascode.spice | kpex venv
+	@rm -rf $(KPEX_OUT) && mkdir -p $(KPEX_OUT) build/pex
+	taskset -c 0 $(KPEX_VENV)/bin/kpex extract --pdk ihp-sg13g2 --gds $< --cell sentrode_cascode --2.5D --out-dir $(KPEX_OUT) > $(KPEX_OUT).log 2>&1 || { tail -20 $(KPEX_OUT).log; exit 1; }
+	$(PYTHON) -m sentrode.netlists extracted build/netlist/sentrode_cascode.spice sentrode_cascode $(KPEX_OUT)/sentrode_cascode__sentrode_cascode/sentrode_cascode_k25d_pex_netlist.spice > $@.part
+	mv $@.part $@
+
+# the kit's KLayout LVS deck on the cascode cell, standing in for signoff's LVS
+LVS_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+
+lvs-cascode: build/gds/sentrode_cascode.gds build/netlist/sentrode_cascode.spice | venv
+	@rm -rf build/lvs/sentrode_cascode && mkdir -p build/lvs/sentrode_cascode
+	$(PYTHON) -m sentrode.netlists cdl build/netlist/sentrode_cascode.spice sentrode_cascode > build/lvs/sentrode_cascode.cdl
+	taskset -c 0 $(PYTHON) $(LVS_DECK) --layout=$< --netlist=build/lvs/sentrode_cascode.cdl --run_dir=build/lvs/sentrode_cascode --topcell=sentrode_cascode > build/lvs/sentrode_cascode.log 2>&1 || true
+	@grep -q 'Comparison mode: PASS (netlists match)' build/lvs/sentrode_cascode.log || { grep -i 'error\|outcome' build/lvs/sentrode_cascode.log | tail -5; echo "lvs-cascode: the layout does not match the schematic"; exit 1; }
+	@echo "lvs-cascode: netlists match"
 
 # behavioural model of the sink
 model: build/model/sentrode_sink.osdi

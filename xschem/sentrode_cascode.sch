@@ -6,8 +6,8 @@ S {}
 E {}
 T {300/0.6 ng=50: V_DSAT near 0.25 V at 2.55 mA} 40 -555 0 0 0.2 0.2 {}
 T {6/0.6: one finger of M2, M2/50} 440 -555 0 0 0.2 0.2 {}
-T {12x80: M2 well, body at X takes avalanche current back through M1} 240 -755 0 0 0.2 0.2 {}
-T {8x8: MRC well, body at Y} 640 -755 0 0 0.2 0.2 {}
+T {54.33x13.68 as drawn: M2 well, body at X takes avalanche current back through M1} 240 -755 0 0 0.2 0.2 {}
+T {6.31x13.68 as drawn: MRC well, body at Y} 640 -755 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -700 0 0 {name=p1 lab=VG2}
 C {ipin.sym} -400 -670 0 0 {name=p2 lab=VGRC}
 C {iopin.sym} -400 -640 0 0 {name=p3 lab=SINK}
@@ -26,11 +26,11 @@ C {lab_pin.sym} 420 -530 2 0 {name=l25 lab=VDAC}
 C {lab_pin.sym} 380 -500 0 0 {name=l26 lab=VGRC}
 C {lab_pin.sym} 420 -470 2 0 {name=l27 lab=Y}
 C {lab_pin.sym} 420 -500 2 0 {name=l28 lab=Y}
-C {sg13g2_pr/isolbox.sym} 200 -700 0 0 {name=D2 model=isolbox l=80u w=12u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 200 -700 0 0 {name=D2 model=isolbox l=54.33u w=13.68u spiceprefix=X}
 C {lab_pin.sym} 200 -760 0 0 {name=l29 lab=X}
 C {lab_pin.sym} 200 -700 2 0 {name=l30 lab=VDDH}
 C {lab_pin.sym} 200 -640 2 0 {name=l31 lab=VSS}
-C {sg13g2_pr/isolbox.sym} 600 -700 0 0 {name=DRC model=isolbox l=8u w=8u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 600 -700 0 0 {name=DRC model=isolbox l=6.31u w=13.68u spiceprefix=X}
 C {lab_pin.sym} 600 -760 0 0 {name=l32 lab=Y}
 C {lab_pin.sym} 600 -700 2 0 {name=l33 lab=VDDH}
 C {lab_pin.sym} 600 -640 2 0 {name=l34 lab=VSS}

@@ -1,0 +1,105 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from sentrode.table import MeasureError
+
+
+def _lines(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    return [line.strip() for line in text.splitlines() if line.strip() and line.strip()[0] not in "*"]
+
+
+def subcircuit(path, name):
+    """(ports, body lines) of one subcircuit."""
+    body, ports = [], None
+    for line in _lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            ports, body = [word for word in words[2:] if "=" not in word], []
+        elif words[0].lower() == ".ends" and ports is not None:
+            return ports, body
+        elif ports is not None:
+            body.append(line)
+    raise MeasureError(f"{path}: no complete subcircuit {name}")
+
+
+def cdl(schematic, name):
+    """The schematic as the kit's KLayout LVS deck reads it: MOS as M lines, each isolbox as a D line.
+    That deck joins an isolbox's nBuLay to no other layer, so each n-side terminal gets a net of its
+    own, and a port left without a device is dropped."""
+    ports, body = subcircuit(schematic, name)
+    lines, used = [], set()
+    for line in body:
+        words = line.split()
+        model = next((word for word in reversed(words) if "=" not in word), "")
+        params = " ".join(word for word in words if "=" in word and not word.lower().startswith("m="))
+        nodes = [word for word in words[1:] if "=" not in word][:-1]
+        device = words[0][1:] if words[0][0] in "xX" else words[0]
+        device = device[1:] if device[0].upper() in "MD" and len(device) > 1 else device
+        if model in ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"):
+            if len(nodes) != 4:
+                raise MeasureError(f"{device}: {len(nodes)} nodes for a MOS")
+            lines.append(f"M{device} {' '.join(nodes)} {model} {params}")
+            used.update(nodes)
+        elif model == "isolbox":
+            if len(nodes) != 3:
+                raise MeasureError(f"{device}: {len(nodes)} nodes for an isolbox")
+            lines.append(f"D{device} {nodes[0]} {device}_NBULAY {nodes[2]} isolbox {params}")
+            used.update((nodes[0], nodes[2]))
+        else:
+            raise MeasureError(f"{device}: {model} is neither a MOS nor an isolbox")
+    kept = [port for port in ports if port in used]
+    return "\n".join([f".SUBCKT {name} {' '.join(kept)}", *lines, ".ENDS"]) + "\n"
+
+
+def extracted(pex, schematic, name):
+    """A klayout-pex netlist with the schematic's port order; every net that only capacitors touch is refused."""
+    ports, _ = subcircuit(schematic, name)
+    found, body = subcircuit(pex, name)
+    if {port.upper() for port in found} != {port.upper() for port in ports}:
+        raise MeasureError(f"{pex}: ports {' '.join(found)} against the schematic's {' '.join(ports)}")
+    conducting, capacitive = set(), set()
+    for line in body:
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0][0] in "cC":
+            capacitive.update(nodes[:2])
+        else:
+            conducting.update(nodes[:-1])
+    floating = capacitive - conducting - {"0"}
+    if floating:
+        raise MeasureError(f"{pex}: nets joined only through capacitors: {' '.join(sorted(floating))}")
+    if not any(line[0] in "cC" for line in body):
+        raise MeasureError(f"{pex}: no capacitance extracted")
+    order = {port.upper(): port for port in found}
+    header = f".subckt {name} {' '.join(order[port.upper()] for port in ports)}"
+    return "\n".join([f"* klayout-pex extraction of {name}, ports in the schematic's order", header, *body, ".ends"]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="netlists of a drawn cell for the kit's LVS deck and for simulation")
+    parser.add_argument("kind", choices=("cdl", "extracted"))
+    parser.add_argument("schematic")
+    parser.add_argument("cell")
+    parser.add_argument("pex", nargs="?", help="klayout-pex's netlist, for kind extracted")
+    args = parser.parse_args(argv)
+    try:
+        if args.kind == "cdl":
+            sys.stdout.write(cdl(args.schematic, args.cell))
+        else:
+            if not args.pex:
+                raise MeasureError("no klayout-pex netlist given")
+            sys.stdout.write(extracted(args.pex, args.schematic, args.cell))
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
