@@ -13,7 +13,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: layout crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
+.PHONY: layout layout-plots crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
 
 all: tools venv netlist cosim saves model
 
@@ -62,6 +62,14 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/kit.py | venv
 	@mkdir -p build/gds
 	$(PYTHON) $< $@
+
+# pictures of the drawn leaves for the documents, one a leaf
+PLOTS := opamp
+
+layout-plots: $(PLOTS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/gds/sentrode_%.gds layout/plot.py | venv
+	$(PYTHON) layout/plot.py $< $@ 1000
 
 # behavioural model of the sink
 model: build/model/sentrode_sink.osdi

@@ -17,8 +17,10 @@ properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tec
 if properties.is_file():
     view.load_layer_props(str(properties))
 view.max_hier()
-view.zoom_fit()
+
+# room for the port labels above the top edge
 box = view.active_cellview().cell.dbbox()
+box = db.DBox(box.left - 1, box.bottom - 1, box.right + 1, box.top + 3)
 height = max(1, round(width * box.height() / box.width()))
 Path(png).parent.mkdir(parents=True, exist_ok=True)
-view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
+view.save_image_with_options(png, width, height, 0, 0, 0, box, False)

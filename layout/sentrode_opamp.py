@@ -253,7 +253,7 @@ cell.box("TopVia1", RZ_CZ - 0.21, 44.79, RZ_CZ + 0.21, 45.21)
 cell.box("TopMetal1", RZ_CZ - 0.9, 44.0, CAP[0] + 0.5, 46.0)
 
 # thick gate oxide over every device but the resistor
-cell.box("ThickGateOx", 0.5, 2.3, 126.0, TOP)
+cell.box("ThickGateOx", 1.5, 2.3, 125.5, TOP)
 
 # Metal2 meets Metal3 of its own net with a Via2 wherever they cross
 for layer, net, box in wires:
