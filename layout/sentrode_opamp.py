@@ -35,6 +35,7 @@ class Mos:
         self.x, self.y, self.top = x, y, y + self.ws
         sizes = dict(w=round(w, 3) * 1e-6, l=round(l, 3) * 1e-6, ng=ng)
         if mirror:
+            # a flip and a half turn mirror the PCell about a vertical line
             cell.device(kind, x + self.width, y, 180, True, **sizes)
         else:
             cell.device(kind, x, y, **sizes)
@@ -112,23 +113,25 @@ def well(x1, y1, x2, y2):
 AXIS = 47.0
 TOP = 56.5
 
-# compensation resistor under the cell, O1 at its left head, CZ at its right
+# compensation resistor along the foot, O1 at its left head
 cell.device("rppd", 92.0, 1.0, 90, w=0.5e-6, l=90e-6, b=0)
 RZ_O1, RZ_CZ, RZ_Y = 1.72, 92.28, 1.25
 cell.via(RZ_O1, RZ_Y, "Metal1", "Metal3")
 cell.via(RZ_CZ, RZ_Y, "Metal1", "Metal3")
 
-# substrate ties
+# substrate tie row
 PTAP_Y = tap("ptap1", "VSS", 2.0, 3.0, 123.2)
 PTAP_M1 = 3.9
 
-# nmos row: the load mirror between dummies, the second stage, the enable devices
+# nmos row
 NY = 5.5
 dummy_left = Mos("nmosHV", 3.0, NY, 2, 16)
 load = Mos("nmosHV", 20.44, NY, 4, 16, ng=2)
 dummy_right = Mos("nmosHV", 54.26, NY, 2, 16)
 m7 = Mos("nmosHV", 72.5, NY, 16, 2, ng=4)
 mpd = Mos("nmosHV", 84.0, NY, 2, 0.6)
+
+# MEN sits above the OUT line, which passes under it to the clamp
 men = Mos("nmosHV", 89.5, 8.0, 1, 0.6)
 
 for dummy in (dummy_left, dummy_right):
@@ -155,7 +158,7 @@ ENH_LOW = men.strap("ENH", [0], reach=[X_ENH])
 
 trunk("O1", RZ_O1, RZ_Y, O1_LINE)
 
-# input followers, mirrored about the axis, each in the well of its source
+# input followers, mirrored about the axis
 FY = 14.0
 mfp = Mos("pmosHV", AXIS - 2.0 - 35.34, FY, 64, 4, ng=8)
 mfn = Mos("pmosHV", AXIS + 2.0, FY, 64, 4, ng=8, mirror=True)
@@ -169,16 +172,17 @@ for device, source, gate, x_vss in ((mfp, "FP", "INP", X_VSS_P), (mfn, "FN", "IN
     device.strap(gate, list(range(8)))
     trunk("VSS", x_vss, PTAP_Y, 21.0)
 
-# input pair, ABBA with dummies at the ends, in one well at TAIL
+# input pair in ABBA with dummies at the ends
 PY = 26.5
 pair = Mos("pmosHV", AXIS - 17.05, PY, 90, 3, ng=10)
 well(pair.x - 3.0, 25.0, pair.x + pair.width + 3.0, 36.7)
+# TAIL ties stand at the ends, so both sides stay free for the gate straps
 tail_left = tap("ntap1", "TAIL", pair.x - 2.0, PY, 9.0, vertical=True)
 tail_right = tap("ntap1", "TAIL", pair.x + pair.width + 1.0, PY, 9.0, vertical=True)
 pair.bus("TAIL", [0, 1, 3, 5, 7, 9, 10], 27.5, reach=[tail_left, tail_right])
 pair.bus("O1", [2, 8], 30.0)
 pair.bus("DM", [4, 6], 32.0)
-FN_GATE = pair.strap("FN", [3, 4, 5, 6], side="bottom")
+pair.strap("FN", [3, 4, 5, 6], side="bottom")
 FP_GATE = pair.strap("FP", [1, 2], reach=[pair.gate(8)[1]])
 pair.strap("FP", [7, 8], metal2=False)
 cell.via(sum(pair.gate(7)) / 2, FP_GATE, pad=0.3)
@@ -191,7 +195,7 @@ trunk("O1", X_O1, 6.5, 30.0)
 trunk("FP", X_FP, taps["FP"], 41.2)
 trunk("FN", X_FN, taps["FN"], 43.2)
 
-# VDDH well: the followers' sources, the bias mirror, the enable inverter's pmos
+# VDDH well
 VY = 40.2
 sources = Mos("pmosHV", AXIS - 65.82 / 2, VY, 32, 16, ng=4)
 well(5.5, 38.7, 87.7, 54.5)
@@ -210,10 +214,10 @@ X_IB, X_VDDH, X_TAIL = 18.0, 24.0, 38.0
 for device, drain in ((mb, "IB"), (mt, "TAIL"), (m8, "OUT")):
     device.stub("VDDH", range(0, device.ng + 1, 2), 50.1)
     device.bus(drain, range(1, device.ng + 1, 2), 52.2)
-    IB_HIGH = device.strap("IB", list(range(device.ng)), reach=[m8.gate(7)[1]] if device is mb else ())
+    device.strap("IB", list(range(device.ng)), reach=[m8.gate(7)[1]] if device is mb else ())
 mep.stub("VDDH", [0], 50.1)
 mep.bus("ENB", [1], 51.7, reach=[X_ENB])
-ENH_HIGH = mep.strap("ENH", [0], reach=[X_ENH])
+mep.strap("ENH", [0], reach=[X_ENH])
 
 trunk("IB", X_IB, IB_LOW, TOP)
 trunk("VDDH", X_VDDH, VDDH_TAP, TOP)
@@ -224,7 +228,7 @@ trunk("INN", X_INN, 22.5, TOP)
 trunk("ENB", X_ENB, ENB_LINE, 51.7)
 trunk("ENH", X_ENH, ENH_LOW, TOP)
 
-# output clamp, each pmos in the well of its source
+# output clamp
 CY = 13.0
 clamp_nets = (("OUT", "CL1"), ("CL1", "CL2"), ("CL2", "VSS"))
 clamp_x = [96.7, 106.92, 117.14]
@@ -241,7 +245,7 @@ trunk("CL1", links[1], 11.5, 23.5)
 trunk("CL2", links[2], 11.5, 23.5)
 trunk("VSS", links[3], PTAP_Y, 23.5)
 
-# Miller capacitor: OUT on the Metal5 plate, CZ on the TopMetal1 plate
+# Miller capacitor, CZ on the top plate
 CAP = (96.0, 27.0)
 cell.device("cmim", *CAP, w=28e-6, l=28e-6)
 cell.via(X_OUT_RIGHT, 30.0, "Metal3", "Metal5")
@@ -255,7 +259,7 @@ cell.box("TopMetal1", RZ_CZ - 0.9, 44.0, CAP[0] + 0.5, 46.0)
 # thick gate oxide over every device but the resistor
 cell.box("ThickGateOx", 1.5, 2.3, 125.5, TOP)
 
-# Metal2 meets Metal3 of its own net with a Via2 wherever they cross
+# a Via2 wherever Metal3 crosses Metal2 of its own net
 for layer, net, box in wires:
     if layer != "Metal3":
         continue
@@ -265,12 +269,12 @@ for layer, net, box in wires:
             cell.box("Via2", crossing.center().x - 0.095, crossing.center().y - 0.095,
                      crossing.center().x + 0.095, crossing.center().y + 0.095)
 
-# ports at the top edge, VSS at the foot of its trunk
+# ports
 for net, x in (("INP", X_INP), ("IB", X_IB), ("VDDH", X_VDDH), ("OUT", X_OUT), ("INN", X_INN), ("ENH", X_ENH)):
     cell.pin("Metal3", net, x - 0.15, TOP - 0.4, x + 0.15, TOP + 0.2)
 cell.pin("Metal3", "VSS", X_VSS_P - 0.15, PTAP_Y - 0.2, X_VSS_P + 0.15, PTAP_Y + 0.4)
 
-# wires of different nets must keep their spacing
+# spacing between nets
 for at, (layer, net, box) in enumerate(wires):
     for other_layer, other_net, other in wires[at + 1:]:
         if layer == other_layer and net != other_net and box.enlarged(SPACE[layer] - 0.001, SPACE[layer] - 0.001).overlaps(other):
