@@ -13,7 +13,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: layout kpex pex lvs-cascode crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
+.PHONY: layout layout-plots kpex pex lvs-cascode crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
 
 all: tools venv netlist cosim saves model
 
@@ -92,6 +92,14 @@ lvs-cascode: build/gds/sentrode_cascode.gds build/netlist/sentrode_cascode.spice
 	taskset -c 0 $(PYTHON) $(LVS_DECK) --layout=$< --netlist=build/lvs/sentrode_cascode.cdl --run_dir=build/lvs/sentrode_cascode --topcell=sentrode_cascode > build/lvs/sentrode_cascode.log 2>&1 || true
 	@grep -q 'Comparison mode: PASS (netlists match)' build/lvs/sentrode_cascode.log || { grep -i 'error\|outcome' build/lvs/sentrode_cascode.log | tail -5; echo "lvs-cascode: the layout does not match the schematic"; exit 1; }
 	@echo "lvs-cascode: netlists match"
+
+# pictures of the drawn leaves for the documents, one a leaf
+PLOTS := opamp sink cascode
+
+layout-plots: $(PLOTS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/gds/sentrode_%.gds layout/plot.py | venv
+	$(PYTHON) layout/plot.py $< $@ 1000
 
 # behavioural model of the sink
 model: build/model/sentrode_sink.osdi
