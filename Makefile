@@ -13,9 +13,9 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: layout layout-plots kpex pex lvs-cascode crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
+.PHONY: model-pulse layout layout-plots kpex pex lvs-cascode crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
 
-all: tools venv netlist cosim saves model
+all: tools venv netlist cosim saves model layout pex
 
 # the machine's own tools, which no package registry serves
 tools:
@@ -62,6 +62,11 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/kit.py | venv
 	@mkdir -p build/gds
 	$(PYTHON) $< $@
+
+# a code-100 pulse into the electrode with the behavioural model alone
+model-pulse: model
+	cd build/model && ngspice -b $(CURDIR)/model/pulse.sp > pulse.log 2>&1 || { tail -20 build/model/pulse.log; exit 1; }
+	@grep -v 'Reference value' build/model/pulse.log | grep -E '^(charge_|current_cathodic|net_charge_pct)' || { echo "model-pulse: no figures in build/model/pulse.log"; exit 1; }
 
 # klayout-pex for the cascode cell, whose isolboxes signoff's own extraction and LVS refuse;
 # it needs Python 3.12 or later, and starts KLayout on every core unless pinned to one
@@ -159,7 +164,8 @@ review: all
 	signoff sim benches/review.toml dump_early --corner $(TYPICAL) --at vdd=3.0
 	signoff sim benches/review.toml windup --corner $(TYPICAL) --at vdd=3.0
 
-check: all test
+check: all test lvs-cascode
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"; cat signoff/pending
 

@@ -39,8 +39,8 @@ def cdl(schematic, name):
         model = next((word for word in reversed(words) if "=" not in word), "")
         params = " ".join(word for word in words if "=" in word and not word.lower().startswith("m="))
         nodes = [word for word in words[1:] if "=" not in word][:-1]
-        device = words[0][1:] if words[0][0] in "xX" else words[0]
-        device = device[1:] if device[0].upper() in "MD" and len(device) > 1 else device
+        instance = words[0][1:] if words[0][0] in "xX" else words[0]
+        device = instance[1:] if instance[0].upper() in "MD" and len(instance) > 1 else instance
         if model in ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"):
             if len(nodes) != 4:
                 raise MeasureError(f"{device}: {len(nodes)} nodes for a MOS")
@@ -49,7 +49,7 @@ def cdl(schematic, name):
         elif model == "isolbox":
             if len(nodes) != 3:
                 raise MeasureError(f"{device}: {len(nodes)} nodes for an isolbox")
-            lines.append(f"D{device} {nodes[0]} {device}_NBULAY {nodes[2]} isolbox {params}")
+            lines.append(f"D{device} {nodes[0]} {instance}_NBULAY {nodes[2]} isolbox {params}")
             used.update((nodes[0], nodes[2]))
         else:
             raise MeasureError(f"{device}: {model} is neither a MOS nor an isolbox")

@@ -62,9 +62,14 @@ def hv_devices(netlist, instance):
         raise MeasureError(f"{netlist}: no instance {instance}")
     devices = []
 
+    def net(node, prefix, mapping):
+        # a wire piece of a resistance extraction (NET__label...) is read at its net, a few mV away
+        node = node.split("__")[0] if "__" in node else node
+        return mapping.get(node, node if node in ("0", "gnd") else f"{prefix}{node}")
+
     def walk(line, prefix, mapping):
         name, nodes, model = _instance(line)
-        nodes = [mapping.get(node, node if node in ("0", "gnd") else f"{prefix}{node}") for node in nodes]
+        nodes = [net(node, prefix, mapping) for node in nodes]
         if model in HV_DEVICES:
             devices.append((prefix + name, *nodes[:3]))
             return

@@ -25,3 +25,26 @@ def test_no_compiled_model_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert model_bench.main() == 1
     assert "compiled model is missing" in capsys.readouterr().err
+
+
+def test_joiners_leave_out_the_configured_cells(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt sentrode_core A B\nxleaf A B leaf\n.ends\n.subckt leaf P Q\nR1 P Q 1k\n.ends\n.subckt glue P\nC1 P 0 1f\n.ends\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt LEAF P Q\nXM1 P Q 0 0 sg13_hv_nmos w=1u l=1u\n.ends\n")
+    text = model_bench.joiners(core, cells)
+    assert ".subckt sentrode_core A B" in text
+    assert ".subckt glue P" in text
+    assert ".subckt leaf" not in text
+    assert "R1 P Q 1k" not in text
+
+
+def test_joiners_need_the_core(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("")
+    with pytest.raises(MeasureError, match="no such netlist"):
+        model_bench.joiners(tmp_path / "none.spice", cells)
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other A\n.ends\n")
+    with pytest.raises(MeasureError, match="no subcircuit sentrode_core"):
+        model_bench.joiners(other, cells)

@@ -49,6 +49,15 @@ def test_devices_are_found_through_the_hierarchy(netlist):
                                       ("xdut.xm3", "xdut.mid", "in", "out")])
 
 
+def test_wire_pieces_are_read_at_their_net(tmp_path):
+    path = tmp_path / "extracted.sp"
+    path.write_text(NETLIST.replace("XM1 A B C C sg13_hv_nmos", "XM1 A__label0xt3 B__label1xn2 C C sg13_hv_nmos")
+                    .replace("XM3 MID IN OUT OUT", "XM3 MID__label2xt0 IN OUT OUT"))
+    devices = stress.hv_devices(path, "xdut")
+    assert sorted(devices) == sorted([("xdut.xm2", "out", "in", "0"), ("xdut.x1.xm1", "out", "xdut.mid", "0"),
+                                      ("xdut.xm3", "xdut.mid", "in", "out")])
+
+
 @pytest.mark.parametrize("binary", [True, False])
 @pytest.mark.parametrize("out_peak, mid_peak, vds_device, vgs", [(3.0, 1.5, "xdut.xm2", (2.0, "xdut.xm3")),
                                                                  (1.0, 3.2, "xdut.xm3", (3.2, "xdut.x1.xm1"))])

@@ -1,0 +1,62 @@
+import pytest
+
+from sentrode import netlists
+from sentrode.table import MeasureError
+
+CASES = "tests/cases"
+SCHEMATIC = f"{CASES}/cascode_schematic.spice"
+PEX = f"{CASES}/cascode_pex.spice"
+
+
+def test_cdl_gives_mos_and_isolated_nbulay():
+    text = netlists.cdl(SCHEMATIC, "sentrode_cascode")
+    lines = text.splitlines()
+    assert lines[0] == ".SUBCKT sentrode_cascode VG2 VGRC SINK X VDAC Y VSS"
+    assert "M2 SINK VG2 X X sg13_hv_nmos w=300u l=0.6u ng=50" in lines
+    assert "D2 X D2_NBULAY VSS isolbox l=54.33u w=13.68u" in lines
+    assert "DRC Y DRC_NBULAY VSS isolbox l=6.31u w=13.68u" in lines
+    assert lines[-1] == ".ENDS"
+
+
+def test_cdl_refuses_an_unknown_device(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt cell A B\nXR1 A B rhigh w=1u l=2u\n.ends\n")
+    with pytest.raises(MeasureError, match="neither a MOS nor an isolbox"):
+        netlists.cdl(path, "cell")
+
+
+def test_extracted_takes_the_schematic_port_order():
+    text = netlists.extracted(PEX, SCHEMATIC, "sentrode_cascode")
+    assert ".subckt sentrode_cascode VG2 VGRC SINK X VDAC Y VDDH VSS" in text.splitlines()
+    assert "Cext_1 SINK VG2 12.8732f" in text
+
+
+def test_extracted_refuses_a_net_held_only_by_capacitors(tmp_path):
+    path = tmp_path / "floating.spice"
+    path.write_text(PEX_TEXT().replace("Cext_2 X VSS 3.1f", "Cext_2 X VSS 3.1f\nCext_3 $I7 VDDH 3.4f"))
+    with pytest.raises(MeasureError, match=r"\$I7"):
+        netlists.extracted(path, SCHEMATIC, "sentrode_cascode")
+
+
+def test_extracted_refuses_other_ports(tmp_path):
+    path = tmp_path / "ports.spice"
+    path.write_text(PEX_TEXT().replace("VDDH X Y SINK", "VDDH X Y SUB"))
+    with pytest.raises(MeasureError, match="ports"):
+        netlists.extracted(path, SCHEMATIC, "sentrode_cascode")
+
+
+def test_extracted_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        netlists.extracted(tmp_path / "none.spice", SCHEMATIC, "sentrode_cascode")
+
+
+def test_extracted_refuses_an_empty_extraction(tmp_path):
+    path = tmp_path / "bare.spice"
+    path.write_text("\n".join(line for line in PEX_TEXT().splitlines() if not line.startswith("Cext")))
+    with pytest.raises(MeasureError, match="no capacitance"):
+        netlists.extracted(path, SCHEMATIC, "sentrode_cascode")
+
+
+def PEX_TEXT():
+    with open(PEX) as handle:
+        return handle.read()
