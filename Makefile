@@ -68,10 +68,12 @@ model-pulse: model
 	cd build/model && ngspice -b $(CURDIR)/model/pulse.sp > pulse.log 2>&1 || { tail -20 build/model/pulse.log; exit 1; }
 	@grep -v 'Reference value' build/model/pulse.log | grep -E '^(charge_|current_cathodic|net_charge_pct)' || { echo "model-pulse: no figures in build/model/pulse.log"; exit 1; }
 
-# klayout-pex for the cascode cell, whose isolboxes signoff's own extraction and LVS refuse;
-# it needs Python 3.12 or later, and starts KLayout on every core unless pinned to one
+# klayout-pex for the cascode cell, whose isolboxes signoff's own extraction and LVS refuse, and
+# for the sink array, whose hundred unit fingers it merges into one device as LVS does, so that the
+# whole-circuit transients stay short; it needs Python 3.12 or later, and starts KLayout on every
+# core unless pinned to one
 KPEX_VENV := build/kpex-venv
-KPEX_OUT := build/kpex/sentrode_cascode
+KPEX_CELLS := sentrode_sink sentrode_cascode
 
 kpex: $(KPEX_VENV)/.installed
 
@@ -80,12 +82,12 @@ $(KPEX_VENV)/.installed: requirements-kpex.txt
 	$(KPEX_VENV)/bin/pip install -q --disable-pip-version-check -r requirements-kpex.txt
 	touch $@
 
-pex: build/pex/sentrode_cascode.spice
+pex: $(KPEX_CELLS:%=build/pex/%.spice)
 
-build/pex/sentrode_cascode.spice: build/gds/sentrode_cascode.gds build/netlist/sentrode_cascode.spice | kpex venv
-	@rm -rf $(KPEX_OUT) && mkdir -p $(KPEX_OUT) build/pex
-	taskset -c 0 $(KPEX_VENV)/bin/kpex extract --pdk ihp-sg13g2 --gds $< --cell sentrode_cascode --2.5D --out-dir $(KPEX_OUT) > $(KPEX_OUT).log 2>&1 || { tail -20 $(KPEX_OUT).log; exit 1; }
-	$(PYTHON) -m sentrode.netlists extracted build/netlist/sentrode_cascode.spice sentrode_cascode $(KPEX_OUT)/sentrode_cascode__sentrode_cascode/sentrode_cascode_k25d_pex_netlist.spice > $@.part
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice | kpex venv
+	@rm -rf build/kpex/$* && mkdir -p build/kpex/$* build/pex
+	taskset -c 0 $(KPEX_VENV)/bin/kpex extract --pdk ihp-sg13g2 --gds $< --cell $* --2.5D --out-dir build/kpex/$* > build/kpex/$*.log 2>&1 || { tail -20 build/kpex/$*.log; exit 1; }
+	$(PYTHON) -m sentrode.netlists extracted build/netlist/$*.spice $* build/kpex/$*/$*__$*/$*_k25d_pex_netlist.spice > $@.part
 	mv $@.part $@
 
 # the kit's KLayout LVS deck on the cascode cell, standing in for signoff's LVS

@@ -57,10 +57,42 @@ def cdl(schematic, name):
     return "\n".join([f".SUBCKT {name} {' '.join(kept)}", *lines, ".ENDS"]) + "\n"
 
 
+def merged_fingers(body):
+    """MOS fingers in parallel (same gate, body, model and length, drain and source in either order)
+    as one device with their widths, junction areas and perimeters summed, as an LVS merge does."""
+    groups, order, kept = {}, [], []
+    for line in body:
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) != 5 or nodes[-1] not in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            kept.append(line)
+            continue
+        drain, gate, source, bulk, model = nodes
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        key = (frozenset((drain, source)), gate, bulk, model, params.get("l"))
+        if key not in groups:
+            groups[key] = {"name": words[0], "nodes": (drain, gate, source, bulk, model), "sums": {}, "fingers": 0}
+            order.append(key)
+        group = groups[key]
+        group["fingers"] += 1
+        swapped = drain != group["nodes"][0]
+        for item in ("w", "as", "ad", "ps", "pd"):
+            source_item = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}.get(item, item) if swapped else item
+            if source_item in params:
+                group["sums"][item] = group["sums"].get(item, 0.0) + float(params[source_item])
+    for key in order:
+        group = groups[key]
+        sizes = " ".join(f"{item}={value:.6g}" for item, value in group["sums"].items())
+        kept.append(f"{group['name']} {' '.join(group['nodes'])} {sizes} l={key[4]} ng={group['fingers']}")
+    return kept
+
+
 def extracted(pex, schematic, name):
-    """A klayout-pex netlist with the schematic's port order; every net that only capacitors touch is refused."""
+    """A klayout-pex netlist with the schematic's port order and parallel fingers merged;
+    every net that only capacitors touch is refused."""
     ports, _ = subcircuit(schematic, name)
     found, body = subcircuit(pex, name)
+    body = merged_fingers(body)
     if {port.upper() for port in found} != {port.upper() for port in ports}:
         raise MeasureError(f"{pex}: ports {' '.join(found)} against the schematic's {' '.join(ports)}")
     conducting, capacitive = set(), set()

@@ -31,6 +31,24 @@ def test_extracted_takes_the_schematic_port_order():
     assert "Cext_1 SINK VG2 12.8732f" in text
 
 
+def test_parallel_fingers_are_merged():
+    text = netlists.extracted(PEX, SCHEMATIC, "sentrode_cascode")
+    fingers = [line for line in text.splitlines() if "VG2" in line and "sg13_hv_nmos" in line]
+    assert len(fingers) == 1
+    assert "w=1.2e-05" in fingers[0] and "ng=2" in fingers[0] and "as=3.18e-12" in fingers[0] and "ad=2.28e-12" in fingers[0]
+    replica = [line for line in text.splitlines() if "VGRC" in line and "sg13_hv_nmos" in line]
+    assert len(replica) == 1 and "w=6e-06" in replica[0] and "ng=1" in replica[0]
+
+
+def test_fingers_on_other_gates_stay_apart():
+    body = ["X1 D G1 S S sg13_hv_nmos w=1e-06 l=6e-07", "X2 S G2 D S sg13_hv_nmos w=1e-06 l=6e-07",
+            "X3 S G1 D S sg13_hv_nmos w=2e-06 l=6e-07", "C1 D S 1f"]
+    merged = netlists.merged_fingers(body)
+    assert "C1 D S 1f" in merged
+    assert len([line for line in merged if "sg13_hv_nmos" in line]) == 2
+    assert any("G1" in line and "w=3e-06" in line and "ng=2" in line for line in merged)
+
+
 def test_extracted_refuses_a_net_held_only_by_capacitors(tmp_path):
     path = tmp_path / "floating.spice"
     path.write_text(PEX_TEXT().replace("Cext_2 X VSS 3.1f", "Cext_2 X VSS 3.1f\nCext_3 $I7 VDDH 3.4f"))
