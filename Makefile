@@ -20,7 +20,7 @@ all: tools venv netlist cosim saves model layout pex
 # the machine's own tools, which no package registry serves
 tools:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech" || { echo "PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit: set PDK_ROOT to the folder that contains ihp-sg13g2"; exit 1; }
-	@for tool in ngspice xschem iverilog vvp openvaf signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem iverilog vvp openvaf signoff python3.13 taskset; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@iverilog -V 2>/dev/null | grep -q 'version 1[3-9]' || { echo "Icarus Verilog 13 or later is needed for ngspice's ivlng bridge"; exit 1; }
 	@test -f "$$(dirname $$(command -v ngspice))/../lib/ngspice/ivlng.so" || test -f /usr/lib/ngspice/ivlng.so || { echo "missing ngspice's ivlng co-simulation bridge (ivlng.so)"; exit 1; }
 

@@ -258,3 +258,67 @@ not starve (SINK stayed at 0.91 V or more), the current peaked at 1.0012 mA,
 settled in 0.104 us, and the net charge was 0.011 %. Before the bridge held the
 dump for about 150 ns after DUMP falls, the same case settled in 0.55 us with
 15 % and 18 % overshoot.
+
+Drawing the core
+----------------
+
+The core's op-amp, sink array and cascode cell were drawn as three leaf cells,
+and the faults below were met while drawing and extracting them. The core's
+circuit did not change, so the plan was not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - L1
+     - The first sink array joined its rows through one 2 um Metal3 strap at
+       each end for X and for VSS. With wire resistance extracted, full scale
+       fell 4.7 % at tt, since M1 is only 31 Ohm at code 255.
+     - degrades the product
+     - A 3 um Metal4 strap over every source and drain column, gathered by a
+       Metal5 plate for X and one for VSS. Full scale is then 0.17 % low.
+     - output bench in signoff/core.toml, sink extracted with resistance
+   * - L2
+     - klayout-pex left each isolbox's NWell ring on a net joined to the cell
+       only through capacitors, which gives ngspice no DC path.
+     - blocks rows
+     - An n+ tap in an NWell widened past each box, joined to the ring.
+     - ``make pex`` refuses a net held only by capacitors
+   * - L3
+     - signoff's LVS refuses the isolbox, and the kit's KLayout LVS deck leaves
+       the isolbox's n-side on an unnamed net.
+     - blocks the check
+     - The kit's deck stands in (``make lvs-cascode``) on a CDL that gives each
+       n-side a net of its own; the VDDH tie is seen in the klayout-pex netlist.
+     - ``make lvs-cascode``; pending row core:lvs:sentrode_cascode
+   * - L4
+     - The first op-amp layout broke 685 rules of the kit's deck: Via1 off the
+       5 nm grid, Via2 without an endcap at Metal2 line ends, and Metal1
+       notches where source strips met a tie row.
+     - blocks the check
+     - Via centres on a 10 nm grid, wires on 5 nm, Metal2 past the trunks it
+       meets, tie rows 0.5 um beyond their devices.
+     - drc in signoff/core.toml
+   * - L5
+     - Magic's extraction of the sink holds 180 transistors (102 units and 78
+       dummies), which made the code-100 pulse at tt 307 s against 251 s with
+       the fingers merged, on a CI that must stay within 30 minutes.
+     - blocks the check
+     - The whole-circuit configuration takes the sink and the cascode from
+       klayout-pex with parallel fingers merged as LVS merges them; the core's
+       own configuration keeps Magic's extraction with wire resistance.
+     - CI time of the landing
+   * - L6
+     - The planted fault that ties M2's body to VSS in the schematic no longer
+       reaches a simulation once the cascode is drawn, because the rows run on
+       its extraction.
+     - test gap
+     - Kept and listed as a miss. A new circuit fault (the DAC's bias copy
+       drawn 10 % wide) moves the full-scale spread, and the layout fault
+       shorts MR's drain to X in the sink array.
+     - faults in signoff/sentrode.toml and signoff/core.toml

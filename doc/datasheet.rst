@@ -1,0 +1,324 @@
+Sentrode biphasic current driver
+================================
+
+Sentrode drives the electrode pins of a neuromodulation chip with biphasic
+current pulses of 10 uA to 2.55 mA in 10 uA steps. It is built on IHP SG13G2
+with the 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacitors, and runs
+from an electrode supply VDDH of 3.0 to 3.6 V and a logic supply VDD of 1.08 to
+1.32 V over -20 to 85 C. A synthesisable sequencer for sg13g2_stdcell times
+the phases from a 1 MHz clock.
+
+Description
+-----------
+
+One sink serves both phases. Sink transistor M1 (100 units of 12.8/4 um) works
+in triode with its drain X held at V_SET = 80 mV by the main op-amp, which
+drives the gate of cascode M2. The output current then follows M1's
+conductance, about 31 Ohm at full scale, so the sink keeps its current down to
+0.35 V at its output without the headroom of a cascode mirror. M1's gate V_DAC
+is set by a replica at 1/50 scale: the DAC's current flows through cascode MRC
+into MR (2 units of M1's array), and a second op-amp holds MR's drain Y at
+V_SET through MRC's gate. M1 therefore carries 50 times the DAC current
+whatever its mobility or threshold. An H-bridge of sg13_hv switches steers the
+one sink through the cathodic and the anodic phase, and shorts the electrode
+between pulses.
+
+.. code-block:: text
+
+   IREF 5 uA --> bias --> V_SET (rppd 16 kOhm), IB_DAC, IB_MAIN, IB_SERVO
+   CODE[7:0] --> DAC (binary units, own level shifters) --> V_DAC
+     replica:  V_DAC - MRC - Y - MR - VSS         Y --> servo op-amp --> MRC gate
+     output:   SINK - M2 - X - M1 - VSS           X --> main op-amp  --> M2 gate
+   CATH ANOD DUMP SHORT EN --> H-bridge: E_ACT, E_RET <-> SINK; SINK_IDLE --> core
+   sequencer (clk, trig, widths) --> CODE, CATH, ANOD, DUMP, SHORT
+
+The core (both op-amps, the sink array with M1 and MR, and the cascode cell
+with M2 and MRC) is drawn. The bias, the DAC and the H-bridge are schematics.
+
+Pins
+----
+
+.. list-table:: Top cell ``sentrode``
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Pin
+     - Domain
+     - Function
+   * - VDDH
+     - 3.0 to 3.6 V
+     - electrode and analog supply
+   * - VDD
+     - 1.08 to 1.32 V
+     - logic supply
+   * - VSS
+     - 0 V
+     - ground
+   * - IREF
+     - VDDH
+     - 5 uA reference current into the pin
+   * - EN
+     - VDD
+     - bias, replica and sink on; low puts the bridge in its safe state at once
+   * - CODE0 to CODE7
+     - VDD
+     - amplitude code, 10 uA for each LSB
+   * - CATH, ANOD
+     - VDD
+     - cathodic and anodic phase
+   * - DUMP
+     - VDD
+     - sink current into the dump while no phase runs
+   * - SHORT
+     - VDD
+     - both electrode pins shorted to VSS
+   * - E_ACT, E_RET
+     - VDDH
+     - active and return electrode
+
+In the safe state both high sides, both low sides and the dump are off and
+both shorts are on. The bridge enters it while VDD is absent or EN is low,
+without waiting for the clock.
+
+Absolute maximum ratings and operating conditions
+-------------------------------------------------
+
+The design was simulated at VDDH of 3.0 to 3.6 V, VDD of 1.08 to 1.32 V and
+-20 to 85 C, and at nothing beyond. The operating conditions below are
+therefore also its ratings. Every gate of an sg13_hv device sees the full
+VDDH, which the process specification rates at 3.3 V and the kit's own I/O
+library runs at up to 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDH
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - IREF
+     -
+     - 5
+     -
+     - uA
+   * - Sequencer clock
+     -
+     - 1
+     -
+     - MHz
+   * - E_ACT, E_RET
+     - VSS
+     -
+     - VDDH
+     - V
+
+The electrode pins must stay within the supplies. At the start of the anodic
+phase E_RET rises 0.10 to 0.18 V above VDDH for a few nanoseconds in the
+code-100 pulse (an open item, listed in ``signoff/pending`` as
+pin_overshoot).
+
+Phase widths against the electrode
+----------------------------------
+
+During the cathodic phase the electrode's capacitance C charges by I*T/C. At
+the anodic start the high side ties E_ACT to VDDH, and E_RET rises to about
+VDDH + I*T/C - I*(R + R_on), where R is the electrode's series resistance and
+R_on the bridge's. The return pin therefore stays within VDDH only while the
+phase width T is at most about R*C, whatever the code: 200 us for the
+2 kOhm plus 100 nF electrode model. The design review's maximum-width run
+(code 40, 40/6/40 us into 2 kOhm and 10 nF, so T = 2 R*C) put E_RET 0.63 V
+above VDDH for 10.7 us, sent about 0.6 nC back into VDDH through the high
+side's drain junction and left a net charge of 3.78 %, against 0.01 % for the
+code-100 pulse of 40 us (T = 0.2 R*C). Phase widths of at most R*C are the safe
+range.
+
+Electrical characteristics
+--------------------------
+
+The table below gives every row of the specification and of the project, as
+the least, typical (tt, 27 C, VDDH 3.3 V) and largest value over the three
+corners of ``make check``: tt at 27 C and VDDH 3.3 V, ss at -20 C and 3.0 V, ff
+at 85 C and 3.6 V, with fast or slow resistors and capacitors to match. Rows
+with mismatch give the span over 20 fixed-seed samples at typical. The
+netlist column says what was simulated. In ``signoff/sentrode.toml`` the
+op-amp comes from signoff's own extraction of its layout, the sink array and
+the cascode cell from klayout-pex with parallel fingers merged, and the bias,
+the DAC and the bridge are schematics with estimated wire loads. In
+``signoff/core.toml`` the sink array also carries its wire resistance.
+
+.. include:: characteristics.rst
+
+Full scale is untrimmed. Over the 20 mismatch samples its error has the span
+given by full_scale_spread, set mostly by the random offset between the two
+op-amps' inputs (about 1.1 % for each millivolt). INL is taken after the
+best-fit gain and offset are removed.
+
+Sequencer
+---------
+
+The sequencer ``sequencer`` (``rtl/sequencer.sv``) runs IDLE, WARM, CATHODIC,
+INTERPHASE, ANODIC and SHORTING from a 1 MHz clock. Its outputs are registered,
+so the bridge's controls never glitch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 16 52
+
+   * - State
+     - Width
+     - Outputs
+     - Purpose
+   * - IDLE
+     - until trig
+     - SHORT
+     - electrode shorted; the code follows code_in
+   * - WARM
+     - 8 cycles
+     - DUMP, SHORT
+     - the sink settles into the dump at the new code; SHORT opens for the last cycle
+   * - CATHODIC
+     - t_cath
+     - CATH
+     - return high side and active low side on
+   * - INTERPHASE
+     - t_gap
+     - DUMP
+     - sink into the dump, electrode floating
+   * - ANODIC
+     - t_anod
+     - ANOD
+     - active high side and return low side on
+   * - SHORTING
+     - t_short, at least 2
+     - DUMP, then SHORT
+     - one break cycle with DUMP, then both shorts on
+
+Widths are in clock cycles, and a width of zero still gives one cycle. A
+pulse starts from IDLE when trig is high while en is high, and trig is ignored
+while busy. The code is taken from code_in in IDLE and held through the pulse.
+Reset (rst_n low, asynchronous) lands in the break cycle of SHORTING. When en
+falls the sequencer ends the pulse through SHORTING at the next clock, and the
+bridge is already in its safe state within 0.02 us of EN falling (row
+enable_safe).
+
+.. code-block:: text
+
+   clk      _|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_
+   trig     _|^^^|____________________________________________________
+   phase     IDLE | WARM (8)      | CATHODIC    | INTER | ANODIC    | SHORTING
+   DUMP     ______|^^^^^^^^^^^^^^^|_____________|^^^^^^^|___________|^^|_______
+   SHORT    ^^^^^^^^^^^^^^^^^^^^|_______________________________________|^^^^^
+   CATH     ______________________|^^^^^^^^^^^^^|_________________________
+   ANOD     ____________________________________________|^^^^^^^^^^^|_____
+
+Using the IP
+------------
+
+The top cell is the xschem symbol ``xschem/sentrode.sym``, with the pins
+above. Its netlist, ``build/netlist/sentrode.spice`` after ``make netlist``,
+holds every cell as a subcircuit named ``sentrode_*``. The drawn leaves
+``sentrode_opamp``, ``sentrode_sink`` and ``sentrode_cascode`` are built by
+``make layout`` into ``build/gds/`` from one KLayout script each in
+``layout/``.
+
+The sequencer is instantiated from SystemVerilog as follows, with its code,
+phase and dump outputs wired to the pins of the same names through the chip's
+VDD-domain routing:
+
+.. code-block:: systemverilog
+
+   sequencer stimulus (
+       .clk(clk_1mhz), .rst_n(rst_n), .en(stim_en), .trig(stim_trig),
+       .code_in(8'd100), .t_cath(10'd40), .t_gap(8'd6), .t_anod(10'd40), .t_short(8'd20),
+       .code(code), .cath(cath), .anod(anod), .dump(dump), .short(short),
+       .busy(busy), .phase(phase));
+
+The Verilog-A model ``model/sentrode_sink.va`` gives I_OUT against code and
+sink voltage, with finite output resistance and first-order settling. Its
+parameters (i_unit, ratio, rout) come from block simulations of the extracted
+core at each corner (bench ``model``), and it agrees with the transistors'
+full-scale current within the model_agreement row. ``make model-pulse``
+compiles it with OpenVAF and runs ``model/pulse.sp``, a code-100 pulse of
+40/6/40 us into the electrode model with the bridge drawn as resistors that
+turn on with their controls. It prints the cathodic and anodic charge and the
+net charge in a fraction of a second.
+
+Plots
+-----
+
+.. figure:: plot_transfer.png
+
+   I_OUT against code with INL and DNL, from the linearity bench.
+
+.. figure:: plot_output.png
+
+   I_OUT against the sink voltage at code 255 at each corner, from the output
+   bench.
+
+.. figure:: pulse_typical.png
+
+   Code-100 pulse at typical and VDDH 3.0 V, from the pulse bench.
+
+.. figure:: plot_loop.png
+
+   Loop gain of the main loop at codes 1 and 255, from the loop bench.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Cell
+     - Size
+     - Matching
+   * - sentrode_opamp
+     - 124.1 x 55.9 um
+     - input pair dummy-AABBBBAA-dummy in one well; followers mirrored about
+       the cell's axis, each in its own well; their sources ABBA; loads side
+       by side between dummies
+   * - sentrode_sink
+     - 165.0 x 86.7 um
+     - 100 units of M1 and 2 of MR in three rows of 34 between end dummies,
+       MR's two units sharing the drain at the array's centre, a dummy row
+       above and below, a Metal4 strap over every source and drain column
+   * - sentrode_cascode
+     - 64.6 x 16.3 um
+     - M2 (50 fingers of 6/0.6 um) and MRC each in an isolbox with its body
+       tied to its source, and an n+ well tie beside each box
+
+.. figure:: layout_opamp.png
+
+   sentrode_opamp.
+
+.. figure:: layout_sink.png
+
+   sentrode_sink.
+
+.. figure:: layout_cascode.png
+
+   sentrode_cascode.
+
+Each leaf has zero errors in the kit's KLayout DRC deck (density and antenna
+rules not run). The op-amp and the sink array match their schematics in
+signoff's LVS. signoff's LVS cannot read the cascode cell's isolboxes, so the
+kit's KLayout LVS deck stands in (``make lvs-cascode``), and the VDDH tie of
+the isolboxes is seen only in the klayout-pex netlist.

@@ -185,7 +185,7 @@ Two commands do all set-up and the work on a fresh machine:
 | command | what it does |
 |---|---|
 | `make pulse` | checks the machine's tools, sets up the Python packages in `build/venv`, netlists the schematics, builds the sequencer for co-simulation, simulates a code-100 biphasic pulse at the typical corner and writes its plot to `build/pulse_typical.png` |
-| `make check` | what CI runs: builds everything from source, runs the pytest cases, runs `signoff run signoff/sentrode.toml` whole and prints `signoff/pending` |
+| `make check` | what CI runs: builds everything from source, runs the pytest cases and the cascode cell's LVS stand-in, runs `signoff run` whole on `signoff/core.toml` and on `signoff/sentrode.toml`, and prints `signoff/pending` |
 
 `.ci/run` installs `make` from Debian's packages and calls `make check`. Every
 Python step, the post steps of the benches included, runs in `build/venv`,
@@ -208,20 +208,30 @@ Further targets run what CI does not:
 | `make crossings` | runs each block's shortest testbench at the crossings of the specification's ranges and writes `doc/crossings.rst` |
 | `make review` | the design review's maximum-width and DUMP-early cases and the wind-up case, at typical and VDDH 3.0 V |
 | `make pulse-plot` | copies the plot of `make pulse` into `doc/` on purpose |
+| `make datasheet-plots` | simulates and draws the datasheet's plots into `doc/` |
+| `make layout-plots` | draws the three leaf cells into `doc/layout_*.png` |
+| `make model-pulse` | a code-100 pulse with the Verilog-A model alone, `model/pulse.sp` |
 | `make flow` | the sequencer through the kit's OpenROAD flow |
+
+`make check` also builds the layouts (`make layout`, one KLayout script for each
+leaf in `layout/`), extracts the sink array and the cascode cell with
+klayout-pex (`make pex`, in `build/kpex-venv` from `requirements-kpex.txt`,
+Python 3.13), and runs the kit's KLayout LVS deck on the cascode cell
+(`make lvs-cascode`), which signoff's LVS cannot read.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | one schematic and symbol for each block, every cell named `sentrode_*` |
+| `layout/` | one KLayout script for each drawn leaf (op-amp, sink array, cascode cell), the kit's PCells placed and wired by coordinates, and the plot script of the layouts |
 | `rtl/` | the sequencer and its co-simulation wrapper |
 | `tb/` | self-checking and reset testbenches of the sequencer for Icarus |
 | `flow/` | the sequencer's configuration and scripts for the kit's OpenROAD flow |
-| `model/` | the Verilog-A model of the sink, compiled by OpenVAF |
+| `model/` | the Verilog-A model of the sink, compiled by OpenVAF, and a pulse deck that uses it |
 | `benches/` | ngspice decks of the specification's rows, the design review's runs (`review.toml`), and block testbenches in `benches/blocks/` |
 | `sentrode/` | measurements that ngspice's `meas` can't make (INL, DNL, settling, charge, start-up, device voltages), the model bench, the crossing runner and the results table |
 | `tests/` | pytest cases of the measurements, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the specification's limits (locked copies) and the list of open items |
-| `doc/` | design review, notes on design failures, the crossing table and plots |
+| `signoff/` | the configurations of the whole circuit (`sentrode.toml`) and of the drawn core (`core.toml`), the specification's limits (locked copies) and the list of open items |
+| `doc/` | datasheet, design review, notes on design failures, the crossing table, plots and pictures of the layouts |
 | `.ci/` | the CI entry point |
