@@ -1,5 +1,6 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+comma := ,
 CONFIG := signoff/sentrode.toml
 TYPICAL := tt_27C_3v3
 
@@ -13,7 +14,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: model-pulse layout layout-plots kpex pex lvs-cascode crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
+.PHONY: datasheet-plots model-pulse layout layout-plots kpex pex lvs-cascode crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
 
 all: tools venv netlist cosim saves model layout pex
 
@@ -157,6 +158,30 @@ pulse: all
 # the datasheet's copy of the plot is refreshed on purpose, never by a plain run
 pulse-plot: pulse
 	cp build/pulse_typical.png doc/pulse_typical.png
+
+# the datasheet's plots, each from a run made here; signoff empties each --out folder first,
+# and the folders are removed as well, so a run that writes nothing leaves nothing to plot.
+# The output bench sweeps 0.3 to 2.6 V, so a copy of each corner's deck sweeps 0 to 3 V, with
+# signoff's own start-up file for the kit's models.
+CORNERS := tt_27C_3v3,ss_m20C_3v0,ff_85C_3v6
+PLOT_RUNS := build/plots
+TYPICAL_RUNS := $(PLOT_RUNS)/typical/spec
+
+datasheet-plots: all pulse-plot
+	rm -rf $(PLOT_RUNS) && mkdir -p $(PLOT_RUNS)
+	signoff sim $(CONFIG) linearity loop --corner $(TYPICAL) --samples 0 -j 2 --out $(PLOT_RUNS)/typical
+	$(PYTHON) -m sentrode.plot_transfer $(TYPICAL_RUNS)/linearity/$(TYPICAL)/linearity.txt $(PLOT_RUNS)/plot_transfer.png
+	$(PYTHON) -m sentrode.plot_loop $(TYPICAL_RUNS)/loop/$(TYPICAL)/loop_code1.txt $(TYPICAL_RUNS)/loop/$(TYPICAL)/loop_code255.txt $(PLOT_RUNS)/plot_loop.png
+	signoff sim $(CONFIG) output --corner $(CORNERS) --samples 0 -j 2 --out $(PLOT_RUNS)/output
+	@test -f $(PLOT_RUNS)/output/spice/.spiceinit || { echo "datasheet-plots: signoff wrote no start-up file for ngspice"; exit 1; }
+	for corner in $(subst $(comma), ,$(CORNERS)); do \
+	  run=$(PLOT_RUNS)/output/spec/output/$$corner wide=$(PLOT_RUNS)/output_wide/$$corner; \
+	  mkdir -p $$wide && cp $$run/cells.spice $$wide/ && \
+	  $(PYTHON) -m sentrode.plot_output deck $$run/run.sp $$wide/run.sp && \
+	  (cd $$wide && SPICE_USERINIT_DIR=$(CURDIR)/$(PLOT_RUNS)/output/spice ngspice -b run.sp > run.log 2>&1) || { tail -20 $$wide/run.log; exit 1; }; \
+	done
+	$(PYTHON) -m sentrode.plot_output plot $(PLOT_RUNS)/output_wide $(PLOT_RUNS)/plot_output.png
+	cp $(PLOT_RUNS)/plot_transfer.png $(PLOT_RUNS)/plot_output.png $(PLOT_RUNS)/plot_loop.png doc/
 
 # the design review's recorded runs at typical, VDDH 3.0 V, outside CI
 review: all

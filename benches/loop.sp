@@ -100,6 +100,8 @@ lsteer steer sink 1g
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let vhigh = vlogic
 let supply = vsupply
 
@@ -147,6 +149,7 @@ let tv = {$voltage_plot}.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tmag = mag(t)
 let tphase = 180/pi*cph(t)
+wrdata loop_code1.txt tmag tphase
 meas ac fc_main_1 when tmag=1 fall=1
 meas ac phase_main_1 find tphase at=fc_main_1
 let pm_code1_deg = 180 + phase_main_1
@@ -218,6 +221,7 @@ let tv = {$voltage_plot}.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tmag = mag(t)
 let tphase = 180/pi*cph(t)
+wrdata loop_code255.txt tmag tphase
 meas ac fc_main_255 when tmag=1 fall=1
 meas ac phase_main_255 find tphase at=fc_main_255
 let pm_code255_deg = 180 + phase_main_255

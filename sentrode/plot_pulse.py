@@ -9,10 +9,12 @@ import matplotlib.pyplot as plt
 
 from sentrode.table import MeasureError, read
 
+FOOTER = "op-amp, sink array and cascode cell extracted, other blocks from schematics, sequencer in Icarus"
+
 
 def plot(table, title, output):
     time = table["time"] * 1e6
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=100)
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(9, 6), dpi=100)
     upper.plot(time, table["current"] * 1e3, color="tab:blue")
     upper.set_ylabel("electrode current (mA)")
     upper.grid(alpha=0.3)
@@ -23,7 +25,8 @@ def plot(table, title, output):
     lower.set_xlabel("time (us)")
     lower.legend(loc="upper right")
     lower.grid(alpha=0.3)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, FOOTER, fontsize=8, color="dimgray")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output)
 
 
@@ -31,7 +34,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="plot the electrode current and pin voltages of a pulse run")
     parser.add_argument("folder", help="folder holding one pulse run's pulse.txt, searched below")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--title", default="code 100 pulse, tt 27 C, VDDH 3.0 V, schematic")
+    parser.add_argument("--title", default="code 100 pulse, tt 27 C, VDDH 3.0 V")
     args = parser.parse_args(argv)
     found = sorted(Path(args.folder).rglob("pulse.txt"))
     if len(found) != 1:
