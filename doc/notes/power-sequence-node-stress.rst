@@ -117,7 +117,8 @@ What is left
 ------------
 
 Attempts 2 and 3 together are in the schematics.
-They took the power-cycle figures from 2.455 to 0.733 V (device) and from 2.234 to 0.533 V (rail) at ff, and from 1.844 to 1.163 V and from 1.507 to 0.771 V at ss, and left the start-up figures at VDD, 1.32 V at ff and 1.08 V at ss.
+They took the power-cycle figures from 2.455 to 0.733 V (device) and from 2.234 to 0.533 V (rail) at ff, from 1.844 to 1.163 V and from 1.507 to 0.771 V at ss, and from 2.152 to 0.996 V and from 1.868 to 0.681 V at tt, 27 C, 3.3 V.
+The start-up figures stay at VDD, 1.32 V at ff, 1.20 V at tt and 1.08 V at ss, with the ready time at 8.57 to 8.72 us in both benches.
 All four rows stay unmet.
 
 In the power-cycle bench at ss the figure is now set by SINK, which lags the falling VDDH by 0.77 V, and by the sink cascode, whose drain is SINK and whose source X falls to -0.39 V.
