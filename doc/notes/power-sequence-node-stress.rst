@@ -109,6 +109,7 @@ SHORT_REQUEST_STACK therefore got instead a 1/0.5 um HV PMOS held off, gate and 
 The power-cycle bench with this device gave the same figures as with the bleed, 0.733 V device and 0.533 V rail at ff and 1.163 V and 0.771 V at ss, with SHORT_REQUEST_STACK at 0.17 V above VDDH at ff and 0.37 V at ss, against 1.73 V and 1.30 V before.
 The VDD-loss bench with it gave vdd_loss_supply of 5.07 uA at ss and 5.14 uA at ff, as before any of these changes, and the same node stress, 0.639 V and 0.691 V at ss and 0.558 V and 0.602 V at ff.
 The bridge's block bench at ss, -20 C, 3.0 V, run with the bleed in place, kept no gap and no overlap (0 ns each), with the shorts closing 4.9 ns and the high side off 11.8 ns after ENH fell.
+Run again with the held-off PMOS in its place, it kept no gap and no overlap, with the shorts closing 4.5 ns and the high side off 11.8 ns after ENH fell.
 With the circuit as adopted, the start-up bench gave 1.32 V at ff and 1.08 V at ss with the ready time at 8.72 and 8.57 us, and the pulse bench at ss, -20 C with VDDH at 3.0 V met settling (0.067 us), net_charge (0.011 %), function (0.0078 %) and idle_supply (115.7 uA), with its node stress at 0.450 V and 0.451 V.
 The enable-drop bench gave enable_safe of 0.021 us at ss and 0.019 us at ff and enable_charge of 17.9 and 20.1 pC, with its node stress unchanged at 0.478 V and 0.509 V at ss and 0.432 V at ff.
 The level shifters were not changed, and their block bench was not run again.
