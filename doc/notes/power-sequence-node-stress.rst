@@ -113,6 +113,7 @@ Run again with the held-off PMOS in its place, it kept no gap and no overlap, wi
 With the circuit as adopted, the start-up bench gave 1.32 V at ff and 1.08 V at ss with the ready time at 8.72 and 8.57 us, and the pulse bench at ss, -20 C with VDDH at 3.0 V met settling (0.067 us), net_charge (0.011 %), function (0.0078 %) and idle_supply (115.7 uA), with its node stress at 0.450 V and 0.451 V.
 The enable-drop bench gave enable_safe of 0.021 us at ss and 0.019 us at ff and enable_charge of 17.9 and 20.1 pC, with its node stress unchanged at 0.478 V and 0.509 V at ss and 0.432 V at ff.
 The level shifters were not changed, and their block bench was not run again.
+The linearity bench at ff, 85 C, 3.6 V gave INL 0.0094 LSB, DNL 0.014 LSB and no step that does not rise, and its first five mismatch samples gave INL 0.13 to 0.28 LSB and DNL 0.13 to 0.26 LSB; the run was stopped at the sixth sample.
 
 What is left
 ------------
