@@ -142,3 +142,27 @@ C {sg13g2_pr/cap_cpara.sym} 1200 1000 0 0 {name=C5 model=cparasitic C=50f spicep
 C {lab_pin.sym} 1200 970 0 0 {name=l89 lab=ENH}
 C {lab_pin.sym} 1200 1030 0 0 {name=l90 lab=VSS}
 T {50f: route estimate} 1160 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=M16 w=2u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 0 {name=l91 lab=ND}
+C {lab_pin.sym} -20 1100 0 0 {name=l92 lab=ENH_N}
+C {lab_pin.sym} 20 1130 0 0 {name=l93 lab=VSS}
+C {lab_pin.sym} 20 1100 0 0 {name=l94 lab=VSS}
+T {2/0.6: holds ND at VSS while GR falls} -40 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1100 0 0 {name=M17 w=2u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1070 0 0 {name=l95 lab=NM}
+C {lab_pin.sym} 280 1100 0 0 {name=l96 lab=ENH_N}
+C {lab_pin.sym} 320 1130 0 0 {name=l97 lab=VSS}
+C {lab_pin.sym} 320 1100 0 0 {name=l98 lab=VSS}
+T {2/0.6: holds NM at VSS while GR falls} 260 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=M18 w=2u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 0 {name=l99 lab=NS}
+C {lab_pin.sym} 580 1100 0 0 {name=l100 lab=ENH_N}
+C {lab_pin.sym} 620 1130 0 0 {name=l101 lab=VSS}
+C {lab_pin.sym} 620 1100 0 0 {name=l102 lab=VSS}
+T {2/0.6: holds NS at VSS while GR falls} 560 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1100 0 0 {name=M19 w=2u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1070 0 0 {name=l103 lab=NP}
+C {lab_pin.sym} 880 1100 0 0 {name=l104 lab=ENH_N}
+C {lab_pin.sym} 920 1130 0 0 {name=l105 lab=VSS}
+C {lab_pin.sym} 920 1100 0 0 {name=l106 lab=VSS}
+T {2/0.6: holds NP at VSS while GR falls} 860 1150 0 0 0.2 0.2 {}

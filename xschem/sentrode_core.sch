@@ -84,3 +84,15 @@ C {lab_pin.sym} 1460 -30 2 0 {name=l53 lab=VG2}
 C {lab_pin.sym} 1420 0 0 0 {name=l54 lab=SINK_IDLE}
 C {lab_pin.sym} 1460 30 2 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1460 0 2 0 {name=l56 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 100 0 0 {name=MXCLAMP w=2u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 70 0 0 {name=l57 lab=X}
+C {lab_pin.sym} 1420 100 0 0 {name=l58 lab=ENB}
+C {lab_pin.sym} 1460 130 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 1460 100 0 0 {name=l60 lab=VSS}
+T {2/0.6: holds X at VSS while VDAC falls past M1's threshold} 1400 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 100 0 0 {name=MYCLAMP w=2u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 70 0 0 {name=l61 lab=Y}
+C {lab_pin.sym} 1720 100 0 0 {name=l62 lab=ENB}
+C {lab_pin.sym} 1760 130 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1760 100 0 0 {name=l64 lab=VSS}
+T {2/0.6: holds Y at VSS while VDAC and VGRC fall} 1700 150 0 0 0.2 0.2 {}

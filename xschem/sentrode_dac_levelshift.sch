@@ -120,3 +120,27 @@ C {lab_pin.sym} 1520 470 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 1520 440 0 0 {name=l132 lab=VSS}
 T {2/0.6: fast fall, switch closes early} 1460 490 0 0 0.2 0.2 {}
 T {OUT follows LA and OUT_N follows LB. The latch pulls one node low before the other rises, so a steering gate falls on the first event and rises on the second, and the switch that turns on closes first.} 0 620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 760 0 0 {name=M19 w=2u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 730 0 0 {name=l133 lab=LA}
+C {lab_pin.sym} -20 760 0 0 {name=l134 lab=LB}
+C {lab_pin.sym} 20 790 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 20 760 0 0 {name=l136 lab=VSS}
+T {2/0.6: holds LA at VSS as M5 turns off} -40 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 760 0 0 {name=M20 w=2u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 730 0 0 {name=l137 lab=LB}
+C {lab_pin.sym} 280 760 0 0 {name=l138 lab=LA}
+C {lab_pin.sym} 320 790 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 320 760 0 0 {name=l140 lab=VSS}
+T {2/0.6: holds LB at VSS as M6 turns off} 260 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 760 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 730 0 0 {name=l141 lab=OUT_N}
+C {lab_pin.sym} 600 790 0 0 {name=l142 lab=VDDH}
+T {5x5: keeps OUT_N within VDDH as LB_N's rise kicks it through M17 and M18} 560 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 760 0 0 {name=C2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 730 0 0 {name=l143 lab=OUT}
+C {lab_pin.sym} 900 790 0 0 {name=l144 lab=VDDH}
+T {5x5: keeps OUT within VDDH as LA_N's rise kicks it through M13 and M14} 860 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 760 0 0 {name=C3 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 730 0 0 {name=l145 lab=EN_SOURCE}
+C {lab_pin.sym} 1200 790 0 0 {name=l146 lab=VSS}
+T {5x5: keeps EN_SOURCE above VSS as ENH's fall kicks it through M7} 1160 810 0 0 0.2 0.2 {}

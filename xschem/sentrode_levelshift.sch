@@ -95,3 +95,19 @@ C {lab_pin.sym} 280 440 0 0 {name=l54 lab=LA}
 C {lab_pin.sym} 320 470 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 320 440 0 0 {name=l56 lab=VSS}
 T {1.5/0.6: isolates latch from load} 260 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=M15 w=2u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l57 lab=LA}
+C {lab_pin.sym} -20 660 0 0 {name=l58 lab=LB}
+C {lab_pin.sym} 20 690 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 20 660 0 0 {name=l60 lab=VSS}
+T {2/0.6: holds LA at VSS as M5 turns off} -40 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 660 0 0 {name=M16 w=2u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 630 0 0 {name=l61 lab=LB}
+C {lab_pin.sym} 280 660 0 0 {name=l62 lab=LA}
+C {lab_pin.sym} 320 690 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 320 660 0 0 {name=l64 lab=VSS}
+T {2/0.6: holds LB at VSS as M6 turns off} 260 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 660 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 630 0 0 {name=l65 lab=EN_SOURCE}
+C {lab_pin.sym} 600 690 0 0 {name=l66 lab=VSS}
+T {5x5: keeps EN_SOURCE above VSS as ENH's fall kicks it through M7} 560 710 0 0 0.2 0.2 {}
