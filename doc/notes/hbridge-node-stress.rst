@@ -2,12 +2,19 @@ Nodes beyond the rails in the pulse bench
 =========================================
 
 The rows pulse_device_excess and pulse_rail_excess hold every HV device's |V_GS| and |V_DS| within 0.2 V of VDDH, and every node within 0.2 V of VDDH and VSS, in the code-100 pulse at the corner's own VDDH.
-With the sense transistors already at the rail end of their stacks (see "Interlock sense nodes driven below VSS"), the pulse bench still gave 0.45 V at ss, -20 C, 3.0 V and 0.43 V at ff, 85 C, 3.6 V.
-This note records where the excess sits and what two changes did to it.
-Neither change is in the schematics, because the figure stayed above 0.2 V at both corners.
+The rows enable_drop_* and vdd_loss_* hold the same in a code-100 cathodic phase while EN falls or VDD is lost and comes back.
+This note records where the excess sat and what three attempts did to it.
+The third attempt is in the schematics.
 
-Where the excess sits
----------------------
+Attempt 1
+---------
+
+The sense transistors were moved to the rail end of their stacks (see "Interlock sense nodes driven below VSS").
+The pulse bench still gave 0.45 V at ss, -20 C, 3.0 V, 0.41 V at tt, 27 C, 3.3 V and 0.43 V at ff, 85 C, 3.6 V.
+EN drop gave 0.42 to 0.51 V and VDD loss 0.56 to 0.69 V, worst at ss.
+
+Where the excess sat after attempt 1
+------------------------------------
 
 At ss the PMOS stack nodes SHORT_PRE_ACT_STACK and SHORT_PRE_RET_STACK rose 0.45 V above VDDH, and SINK_IDLE_STACK1, HIGH_REQUEST_ACT_STACK, HIGH_REQUEST_RET_STACK, HOLD_ACT_STACK and HOLD_RET_STACK rose 0.31 to 0.34 V.
 The NMOS stack nodes DUMP_ON_N_STACK1, DUMP_ON_N_STACK2, HIGH_PRE_ACT_STACK1, HIGH_PRE_RET_STACK1, LOW_PRE_ACT_STACK and LOW_PRE_RET_STACK fell 0.32 to 0.34 V below VSS.
@@ -26,8 +33,8 @@ A bench of sentrode_levelshift alone, with 100 ps input edges through 500 Ohm an
 
 The stack nodes float while the device at the rail end is off, and they take the channel charge of the device above them when that one turns off.
 
-What was tried
---------------
+Attempt 2
+---------
 
 A 2/0.6 um HV NMOS from each latch node to VSS, gated by the other latch node, was added to sentrode_levelshift and sentrode_dac_levelshift.
 The NMOS on the low node is still on when that node's pull-down turns off, because the other node has not fallen yet, and it sinks the kick.
@@ -46,9 +53,128 @@ The bridge block bench with both changes at ss, -20 C, 3.0 V kept no gap and no 
 In that bench EN_SOURCE of one level shifter fell to -0.30 V when VDD was lost at 110 us, an event the pulse bench does not have, and the bench was not run without the changes to compare.
 A capacitor on a stack node can share its charge with the gate's output when the outer device turns on while the stack node sits at the other rail, and this was not examined beyond the function rows and the bridge block bench.
 
+The nodes left were the DAC's slow BIT_N drivers, the low sides' gate drivers and the weakly held sense nodes, each of which sets a switching order in the DAC or the bridge.
+Attempt 2 was not put in the schematics, because the figure stayed above 0.2 V at all three corners.
+
+Attempt 3
+---------
+
+This is the third attempt on the pulse rows and the second on EN drop and VDD loss.
+The changes of attempt 2 were rebuilt from this note.
+The note did not name its 19 stack nodes, so the 4x4 um capacitor went on 21, the 13 PMOS stack nodes to VDDH (DUMP_ON_N_PULLUP1 to 3, LOW_PRE_*_PULLUP, HOLD_*_STACK, HIGH_REQUEST_*_STACK, SHORT_PRE_*_STACK, SINK_IDLE_STACK1 and 2) and the 8 NMOS stack nodes of DUMP_ON_N_STACK1 and 2, LOW_PRE_*_STACK and HIGH_PRE_*_STACK1 and 2 to VSS.
+The pulse bench then gave 0.21 V at ss, 0.24 V at tt and 0.27 V at ff, as attempt 2 had, with settling, net_charge, function and idle_supply met.
+EN drop at ss gave 0.48 V on a device and 0.51 V on a node, and VDD loss at ss 0.47 and 0.51 V.
+
+Each node left was traced in those runs.
+
+- BIT2_N, BIT5_N and BIT6_N rose 0.27 V above VDDH at ff when the code stepped to 100.
+  LB_N rises from 0 to 3.2 V in 0.3 ns, and through the gate capacitance of the last inverter it lifts OUT_N before the 2/0.6 um NMOS conducts, while only the 1/2 um PMOS holds OUT_N.
+  OUT takes the same kick from LA_N, which set BIT2, BIT5 and BIT6 at 0.24 V above VDDH when EN fell.
+- GATE_LOW_ACT and GATE_LOW_RET fell 0.23 V below VSS at ff when the shorts closed after the anodic phase.
+  E_ACT and E_RET fall from 3.6 V to 0 in 0.5 ns, and the gate-drain capacitance of the 80 um low sides pulls the off gates down, held only by the 1/0.6 um clamp.
+- HIGH_ON_ACT and HIGH_ON_RET fell 0.20 V below VSS as each phase began.
+  GATE_HIGH_* falls 1.6 V in 0.3 ns and pulls the sense node down through the gate capacitance of its own inverter while only the 0.3/3 um NMOS holds it.
+  The sense node's fast rise that follows lifted SHORT_PRE_*_STACK 0.18 V above VDDH through M118 and M128.
+- SHORT_OFF_ACT and SHORT_OFF_RET rose 0.21 V above VDDH at ss in the same way when GATE_SHORT_* rose, held only by the 0.3/4 um PMOS.
+- DUMP_ON_N rose 0.21 V above VDDH at ff at the end of the cathodic phase.
+  DUMP_H and CATH_HN rise in 0.2 ns and lift DUMP_ON_N and its pull-up stack through the gate capacitance of M22, M28 and M30 before M30 pulls the node down.
+- When EN fell, the bias's mirror nodes ND, NM, NS and NP went to 0.51 V below VSS, where their junctions clamp.
+  IREF falls in 0.6 ns and turns the cascodes off, and GR's fall over the next 5 ns reaches the floating nodes through the channel capacitance of the 10/10 um mirror devices.
+- X and Y of the core went to 0.37 and 0.46 V below VSS as VDAC fell below the threshold of M1 and MR and their gate-drain capacitance pulled the floating drains down.
+- EN_SOURCE fell 0.30 V below VSS in the bridge's level shifters and 0.25 V in the DAC's when ENH's fall reached it through M7.
+
+The repairs:
+
+- In sentrode_dac_levelshift a 5x5 um cap_cmim (38 fF) from OUT_N and from OUT to VDDH.
+  The make edge of a steering gate is slower by the added load on the 2/0.6 um NMOS, and the break edge on the 1/2 um PMOS slower still, so the make-before-break order holds.
+- A 4x4 um cap_cmim from HIGH_ON_* to VSS and from SHORT_OFF_* to VDDH, and a 6x6 um cap_cmim (54 fF) from DUMP_ON_N to VDDH.
+- For the low sides' gates a series pair of 4/0.6 um NMOS to VSS, gated by LOW_PRE_* and LOW_OFF_*, with a 4x4 um cap_cmim and a 0.3/10 um NMOS bleeder from its stack node to VSS (see "Low side held off against its own turn-on").
+- A 4x4 um cap_cmim from DUMP_ON_N_STACK3 and 4 to VSS.
+- In sentrode_bias a 2/0.6 um NMOS from each of ND, NM, NS and NP to VSS, gated by ENH_N.
+- In sentrode_core a 2/0.6 um NMOS from X and from Y to VSS, gated by ENB.
+- A 5x5 um cap_cmim from EN_SOURCE to VSS in sentrode_levelshift and in sentrode_dac_levelshift.
+  In sentrode_levelshift this capacitor and the two keepers of attempt 2 are the only changes.
+
+The runs of attempt 3, in order, gave these figures for the device row and the node row (V), with every other row of the bench met unless said.
+Widening the low sides' clamp M58 and M93 to 4/0.6 um stopped the low side's gate at 0.87 V in the pulse bench at ff (see "Low side held off against its own turn-on"), and no figure came out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - bench
+     - ss, -20 C, 3.0 V
+     - tt, 27 C, 3.3 V
+     - ff, 85 C, 3.6 V
+   * - attempt 2 rebuilt
+     - pulse
+     - 0.211, 0.211
+     - 0.235, 0.235
+     - 0.268, 0.268
+   * - with the DAC, sense node and DUMP_ON_N capacitors and the series gate hold
+     - pulse
+     - stopped early
+     - 0.236, 0.206
+     - 0.193, 0.189
+   * - with the hold's stack capacitor and the EN drop repairs
+     - pulse
+     - 0.200, 0.181
+     - 0.194, 0.192
+     - 0.189, 0.189
+   * - the same
+     - EN drop
+     - 0.217, 0.179
+     - not run
+     - not run
+   * - with the hold's bleeder
+     - pulse
+     - 0.182, 0.182
+     - 0.192, 0.192
+     - 0.190, 0.190
+   * - the same
+     - EN drop
+     - 0.179, 0.179
+     - not run
+     - 0.210, 0.210
+   * - the same
+     - VDD loss
+     - 0.241, 0.224
+     - not run
+     - 0.342, 0.346
+   * - with DUMP_ON_N's capacitor at 6x6 um, as adopted
+     - pulse
+     - 0.182, 0.182
+     - 0.193, 0.193
+     - 0.190, 0.190
+   * - the same
+     - EN drop
+     - 0.178, 0.178
+     - not run
+     - 0.185, 0.185
+   * - the same
+     - VDD loss
+     - 0.242, 0.224
+     - not run
+     - 0.342, 0.346
+
+In the second run the hold's stack node fell 0.21 V below VSS at tt when LOW_OFF_* fell, and in the third M152 saw 3.20 V from drain to source at ss, with the gate kicked above VDDH while the stack node still sat 0.06 V below VSS from the last turn-on.
+The bleeder returns that node to VSS within a few nanoseconds.
+With a 4x4 um capacitor on DUMP_ON_N, EN drop at ff left that node 0.21 V above VDDH, because there CATH_HN rises without DUMP_H and nothing pulls the node down after the kick, so the capacitor became 6x6 um.
+In the adopted circuit the pulse bench's worst nodes are HIGH_FULL_* at 0.18 to 0.19 V above VDDH, where the 0.3/4 um PMOS holds the node while GATE_HIGH_* rises.
+Settling, net_charge, function and idle_supply were met in every pulse run, the adopted circuit giving 0.070, 0.109 and 0.240 us and 0.015, 0.014 and 0.016 % at ss, tt and ff.
+In the adopted circuit EN drop kept enable_safe at 0.025 us at ss and 0.024 us at ff and enable_charge at 21.8 and 25.4 pC, and VDD loss kept vdd_loss_supply at 5.1 uA at both corners.
+
+The level shifter's block bench at sf, -20 C, VDD 1.08 V, VDDH 3.6 V gave 4.3 ns rising, 4.3 ns falling and 6.0 ns from ENH to OUT low, and OUT stayed below 0.18 V at power-up.
+The DAC's carry bench gave cascode drain dips of at most 99, 105 and 116 mV, rises of at most 17, 20 and 25 mV and VC dips of at most 12, 12 and 13 mV at ss, tt and ff, within what the steering order gave before, so make-before-break holds.
+The bridge's block bench at ss, -20 C, 3.0 V, run with the 4x4 um capacitor on DUMP_ON_N, kept no gap and no overlap, with the shorts closing 4.5 ns after EN fell and the dump held 168 ns after DUMP fell.
+
 What is left
 ------------
 
-The nodes left at ff are the DAC's slow BIT_N drivers, the low sides' gate drivers and the weakly held sense nodes, each of which sets a switching order in the DAC or the bridge.
-Their cause was not traced.
-Holding them within 0.2 V needs a change at each of them that is checked against the bridge's gap and overlap and the DAC's steering order, together with the two changes above.
+VDD loss is still above 0.2 V at both corners run.
+When VDD comes back, CATH_HN falls while M105 and M107 are both off, and through M106's gate capacitance it pulls HIGH_PRE_ACT_STACK1 and 2 to 0.22 V below VSS at ss and 0.35 V at ff, in spite of their 4x4 um capacitors.
+At the same moment the shorts open, E_ACT rises, and GATE_LOW_ACT, held high only by the 6/0.5 um PMOS, rises 0.19 to 0.22 V above VDDH, so M152 sees 0.24 V beyond VDDH at ss.
+Even so, EN drop is now within 0.2 V at ss and ff, and VDD loss at ss is down to 0.24 V from 0.51 V with the changes of attempt 2 alone.
+The pulse bench's margin is small at HIGH_FULL_*, 0.18 to 0.19 V, and at the bridge's latch nodes LB, 0.17 V below VSS at ff.
+The start-up benches, the block bench of the bridge at tt and ff, and the rows of linearity, output, loop and supply were not run on this circuit.
+The clamps on X and Y add the drain junction of a 2/0.6 um NMOS to the loop's sensed nodes, and the loop's margins were not run again.
