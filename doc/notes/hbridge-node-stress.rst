@@ -166,7 +166,7 @@ In the adopted circuit EN drop kept enable_safe at 0.025 us at ss and 0.024 us a
 
 The level shifter's block bench at sf, -20 C, VDD 1.08 V, VDDH 3.6 V gave 4.3 ns rising, 4.3 ns falling and 6.0 ns from ENH to OUT low, and OUT stayed below 0.18 V at power-up.
 The DAC's carry bench gave cascode drain dips of at most 99, 105 and 116 mV, rises of at most 17, 20 and 25 mV and VC dips of at most 12, 12 and 13 mV at ss, tt and ff, within what the steering order gave before, so make-before-break holds.
-The bridge's block bench at ss, -20 C, 3.0 V, run with the 4x4 um capacitor on DUMP_ON_N, kept no gap and no overlap, with the shorts closing 4.5 ns after EN fell and the dump held 168 ns after DUMP fell.
+The bridge's block bench at ss, -20 C, 3.0 V kept no gap and no overlap with the 4x4 um capacitor on DUMP_ON_N and again with the 6x6 um one, with the shorts closing 4.5 ns after EN fell and the dump held 168 ns after DUMP fell.
 
 What is left
 ------------
