@@ -65,6 +65,8 @@ xcvg2 vg2 0 cparasitic C=30f
 xcvgrc vgrc 0 cparasitic C=30f
 xcvdac vdac 0 cparasitic C=50f
 xmhold vg2 sink_idle 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+xmxclamp x enb 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
+xmyclamp y enb 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 
 * Tian's probes: a series voltage and a shunt current injection at each op-amp output, one at a time
 vprobe_main vg2 vg2a dc 0 ac 0
