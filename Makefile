@@ -14,7 +14,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: datasheet-plots model-pulse layout layout-plots kpex pex lvs-cascode crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
+.PHONY: datasheet-table datasheet-plots model-pulse layout layout-plots kpex pex lvs-cascode crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
 
 all: tools venv netlist cosim saves model layout pex
 
@@ -156,6 +156,13 @@ pulse: all
 	signoff sim $(CONFIG) pulse --corner $(TYPICAL) --at vdd=3.0 || echo "some rows above are not met; make check holds them against signoff/pending"
 	$(PYTHON) -m sentrode.plot_pulse build/signoff/sentrode.sim.pulse/spec/pulse/$(TYPICAL)_vdd_3.0 build/pulse_typical.png
 	@echo "plot: build/pulse_typical.png"
+
+# the datasheet's table from the last make check, whose run folders hold each configuration's values
+datasheet-table: | venv
+	$(PYTHON) -m sentrode.datasheet \
+	  "signoff/sentrode.toml=build/signoff/sentrode/spec/values.csv=core extracted" \
+	  "signoff/core.toml=build/signoff/core/spec/values.csv=core extracted with the sink's wire resistance" > doc/characteristics.rst.part
+	mv doc/characteristics.rst.part doc/characteristics.rst
 
 # the datasheet's copy of the plot is refreshed on purpose, never by a plain run
 pulse-plot: pulse

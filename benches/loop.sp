@@ -12,6 +12,9 @@ loop gain of the main and replica loops
 .csparam vlogic={vddl}
 .csparam vsupply={vdd}
 .options method=gear reltol=1e-4
+* 1 TOhm from every node to ground: without it the operating point of the bridge, with the capacitors
+* on its stack nodes, does not converge, and it moves SINK's free voltage by 2 uV
+.options rshunt=1e12
 
 * supplies and reference
 vddh vddh 0 {vdd}

@@ -259,6 +259,71 @@ settled in 0.104 us, and the net charge was 0.011 %. Before the bridge held the
 dump for about 150 ns after DUMP falls, the same case settled in 0.55 us with
 15 % and 18 % overshoot.
 
+Node stress
+-----------
+
+The pulse and start-up benches print how far any HV device's |V_GS| or |V_DS|
+goes beyond VDDH and how far any node goes beyond a rail, and the project holds
+both to 0.2 V at every corner. The faults below were found with those figures
+after the repairs of the second review. The notes "Nodes beyond the rails in
+the pulse bench" and "Nodes beyond the rails while the supplies come up and go
+down" record each attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - S1
+     - The level shifters' latch nodes fell 0.32 to 0.43 V below VSS when a
+       pull-down turned off, and interlock stack nodes went 0.3 to 0.45 V
+       beyond a rail from the channel charge of the device above them.
+     - risks silicon
+     - 2/0.6 um keepers on each latch node, gated by the other one, and a
+       4x4 um capacitor from each stack node to its stack's rail.
+     - pulse at ss, tt and ff
+   * - S2
+     - The DAC's BIT2_N, BIT5_N and BIT6_N rose 0.27 V above VDDH at ff,
+       kicked through the last inverter's gate while only its weak device held
+       the output.
+     - risks silicon
+     - 5x5 um capacitors from OUT and OUT_N to VDDH in the DAC's shifter.
+     - pulse at ss, tt and ff; dac_carry at ss, tt and ff
+   * - S3
+     - The low sides' gates fell 0.23 V below VSS at ff when the shorts closed
+       and the pins fell 3.6 V in 0.5 ns.
+     - risks silicon
+     - A series 4/0.6 um hold gated by LOW_PRE and LOW_OFF, with a capacitor
+       and a bleeder on its stack node.
+     - pulse at ss, tt and ff; bridge block bench at ss
+   * - S4
+     - On EN falling, the bias copies' cascode nodes fell to -0.51 V, X and Y to
+       -0.37 and -0.46 V, and the shifters' EN_SOURCE to -0.30 V.
+     - risks silicon
+     - Clamps gated by ENH_N on the bias nodes and by ENB on X and Y, and a
+       5x5 um capacitor on EN_SOURCE.
+     - enable_drop at ss and ff
+   * - S5
+     - With EN low, the DAC's C nodes floated near 1.1 V and followed a
+       falling VDDH to -2.2 V at ff, and interlock stack nodes to -1.8 V and
+       +1.7 V.
+     - risks silicon
+     - C nodes held at VSS and S nodes, RA and VC at VDDH while the DAC is off;
+       stack nodes held by NMOS to VSS or by a held-off PMOS diode to VDDH.
+     - startup_reverse at ss, tt and ff
+   * - S6
+     - While VDD ramps up before VDDH, HV gates driven from VDD (the
+       VDD-present detector, the shifters' inputs, DUMP) sit at VDD with VDDH
+       at zero, 1.08 to 1.32 V beyond it.
+     - minor
+     - None inside the IP: it would take gating every VDD-domain input from
+       VDDH's presence. A gate at 1.32 V is far inside the devices' rating.
+     - startup rows, listed unmet in signoff/pending
+
 Drawing the core
 ----------------
 

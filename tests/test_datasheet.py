@@ -36,6 +36,14 @@ def test_table_lists_each_row_and_marks_one_not_run(tmp_path):
     assert lines[start + 1] == "     - not run"
 
 
+def test_logic_and_model_rows_name_what_ran(tmp_path):
+    path = tmp_path / "benches.toml"
+    path.write_text('[[bench]]\nname = "reset"\ncommand = "make"\nno_corners = "RTL"\n\n'
+                    '[[bench]]\nname = "model"\ncommand = "python3"\n\n[[bench]]\nname = "output"\ndeck = "o.sp"\n')
+    found = datasheet.netlists(path, "extracted core")
+    assert found == {"reset": "RTL", "model": "model against the extracted core", "output": "extracted core"}
+
+
 def test_bad_source_fails(tmp_path, capsys):
     assert datasheet.main([f"{config(tmp_path)}={CASES / 'values_short.csv'}"]) == 1
     assert datasheet.main([f"{config(tmp_path)}={tmp_path / 'none.csv'}=schematic"]) == 1
