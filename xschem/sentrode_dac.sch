@@ -390,17 +390,17 @@ C {lab_pin.sym} 2250 2430 0 0 {name=l260 lab=VSS}
 T {10f: gate line} 2210 2450 0 0 0.2 0.2 {}
 T {nodes held while off, for a falling VDDH} -100 2550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=M42 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2730 0 0 {name=l361 lab=ENH_N}
+C {lab_pin.sym} 20 2730 0 0 {name=l361 lab=CASCODE_HOLD}
 C {lab_pin.sym} -20 2700 0 0 {name=l362 lab=ENH}
 C {lab_pin.sym} 20 2670 0 0 {name=l363 lab=VDDH}
 C {lab_pin.sym} 20 2700 0 1 {name=l364 lab=VDDH}
-T {1/0.5: ENH inverted for the pull-downs} -40 2750 0 0 0.2 0.2 {}
+T {1/0.5: holds the C nodes from ENH low until VC has come down} -40 2750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2900 0 0 {name=M43 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2870 0 0 {name=l365 lab=ENH_N}
+C {lab_pin.sym} 20 2870 0 0 {name=l365 lab=CASCODE_HOLD_STACK}
 C {lab_pin.sym} -20 2900 0 0 {name=l366 lab=ENH}
 C {lab_pin.sym} 20 2930 0 0 {name=l367 lab=VSS}
 C {lab_pin.sym} 20 2900 0 1 {name=l368 lab=VSS}
-T {0.5/0.6} -40 2950 0 0 0.2 0.2 {}
+T {0.5/0.6: ENH at the rail, so the stack node is not left floating when VC_DOWN falls after it} -40 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 2700 0 0 {name=M44 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2730 0 0 {name=l369 lab=VC}
 C {lab_pin.sym} 280 2700 0 0 {name=l370 lab=ENH}
@@ -421,10 +421,10 @@ C {lab_pin.sym} 20 3100 0 1 {name=l380 lab=VDDH}
 T {1/0.5: S0 at VDDH while off, falls with it} -40 3150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3300 0 0 {name=M47 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3270 0 0 {name=l381 lab=C0}
-C {lab_pin.sym} -20 3300 0 0 {name=l382 lab=ENH_N}
+C {lab_pin.sym} -20 3300 0 0 {name=l382 lab=CASCODE_HOLD}
 C {lab_pin.sym} 20 3330 0 0 {name=l383 lab=VSS}
 C {lab_pin.sym} 20 3300 0 1 {name=l384 lab=VSS}
-T {2/0.6: C0 at VSS while off, so a falling VDDH pulls it no lower} -40 3350 0 0 0.2 0.2 {}
+T {2/0.6: C0 at VSS while off and until VC has come down, so neither a falling VDDH nor VC pulls it lower} -40 3350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 3100 0 0 {name=M48 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3130 0 0 {name=l385 lab=S1}
 C {lab_pin.sym} 280 3100 0 0 {name=l386 lab=ENH}
@@ -433,7 +433,7 @@ C {lab_pin.sym} 320 3100 0 1 {name=l388 lab=VDDH}
 T {1/0.5: S1 at VDDH while off} 260 3150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 3300 0 0 {name=M49 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3270 0 0 {name=l389 lab=C1}
-C {lab_pin.sym} 280 3300 0 0 {name=l390 lab=ENH_N}
+C {lab_pin.sym} 280 3300 0 0 {name=l390 lab=CASCODE_HOLD}
 C {lab_pin.sym} 320 3330 0 0 {name=l391 lab=VSS}
 C {lab_pin.sym} 320 3300 0 1 {name=l392 lab=VSS}
 T {2/0.6: C1 at VSS while off} 260 3350 0 0 0.2 0.2 {}
@@ -445,7 +445,7 @@ C {lab_pin.sym} 620 3100 0 1 {name=l396 lab=VDDH}
 T {1/0.5: S2 at VDDH while off} 560 3150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 3300 0 0 {name=M51 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3270 0 0 {name=l397 lab=C2}
-C {lab_pin.sym} 580 3300 0 0 {name=l398 lab=ENH_N}
+C {lab_pin.sym} 580 3300 0 0 {name=l398 lab=CASCODE_HOLD}
 C {lab_pin.sym} 620 3330 0 0 {name=l399 lab=VSS}
 C {lab_pin.sym} 620 3300 0 1 {name=l400 lab=VSS}
 T {2/0.6: C2 at VSS while off} 560 3350 0 0 0.2 0.2 {}
@@ -457,7 +457,7 @@ C {lab_pin.sym} 920 3100 0 1 {name=l404 lab=VDDH}
 T {1/0.5: S3 at VDDH while off} 860 3150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 3300 0 0 {name=M53 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3270 0 0 {name=l405 lab=C3}
-C {lab_pin.sym} 880 3300 0 0 {name=l406 lab=ENH_N}
+C {lab_pin.sym} 880 3300 0 0 {name=l406 lab=CASCODE_HOLD}
 C {lab_pin.sym} 920 3330 0 0 {name=l407 lab=VSS}
 C {lab_pin.sym} 920 3300 0 1 {name=l408 lab=VSS}
 T {2/0.6: C3 at VSS while off} 860 3350 0 0 0.2 0.2 {}
@@ -469,7 +469,7 @@ C {lab_pin.sym} 1220 3100 0 1 {name=l412 lab=VDDH}
 T {1/0.5: S4 at VDDH while off} 1160 3150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3300 0 0 {name=M55 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3270 0 0 {name=l413 lab=C4}
-C {lab_pin.sym} 1180 3300 0 0 {name=l414 lab=ENH_N}
+C {lab_pin.sym} 1180 3300 0 0 {name=l414 lab=CASCODE_HOLD}
 C {lab_pin.sym} 1220 3330 0 0 {name=l415 lab=VSS}
 C {lab_pin.sym} 1220 3300 0 1 {name=l416 lab=VSS}
 T {2/0.6: C4 at VSS while off} 1160 3350 0 0 0.2 0.2 {}
@@ -481,7 +481,7 @@ C {lab_pin.sym} 1520 3100 0 1 {name=l420 lab=VDDH}
 T {1/0.5: S5 at VDDH while off} 1460 3150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3300 0 0 {name=M57 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3270 0 0 {name=l421 lab=C5}
-C {lab_pin.sym} 1480 3300 0 0 {name=l422 lab=ENH_N}
+C {lab_pin.sym} 1480 3300 0 0 {name=l422 lab=CASCODE_HOLD}
 C {lab_pin.sym} 1520 3330 0 0 {name=l423 lab=VSS}
 C {lab_pin.sym} 1520 3300 0 1 {name=l424 lab=VSS}
 T {2/0.6: C5 at VSS while off} 1460 3350 0 0 0.2 0.2 {}
@@ -493,7 +493,7 @@ C {lab_pin.sym} 1820 3100 0 1 {name=l428 lab=VDDH}
 T {1/0.5: S6 at VDDH while off} 1760 3150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3300 0 0 {name=M59 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 3270 0 0 {name=l429 lab=C6}
-C {lab_pin.sym} 1780 3300 0 0 {name=l430 lab=ENH_N}
+C {lab_pin.sym} 1780 3300 0 0 {name=l430 lab=CASCODE_HOLD}
 C {lab_pin.sym} 1820 3330 0 0 {name=l431 lab=VSS}
 C {lab_pin.sym} 1820 3300 0 1 {name=l432 lab=VSS}
 T {2/0.6: C6 at VSS while off} 1760 3350 0 0 0.2 0.2 {}
@@ -505,7 +505,38 @@ C {lab_pin.sym} 2120 3100 0 1 {name=l436 lab=VDDH}
 T {1/0.5: S7 at VDDH while off} 2060 3150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3300 0 0 {name=M61 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 3270 0 0 {name=l437 lab=C7}
-C {lab_pin.sym} 2080 3300 0 0 {name=l438 lab=ENH_N}
+C {lab_pin.sym} 2080 3300 0 0 {name=l438 lab=CASCODE_HOLD}
 C {lab_pin.sym} 2120 3330 0 0 {name=l439 lab=VSS}
 C {lab_pin.sym} 2120 3300 0 1 {name=l440 lab=VSS}
 T {2/0.6: C7 at VSS while off} 2060 3350 0 0 0.2 0.2 {}
+T {C nodes held until VC has come down} -100 3550 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3700 0 0 {name=M64 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3730 0 0 {name=l441 lab=CASCODE_HOLD}
+C {lab_pin.sym} -20 3700 0 0 {name=l442 lab=VC_DOWN}
+C {lab_pin.sym} 20 3670 0 0 {name=l443 lab=VDDH}
+C {lab_pin.sym} 20 3700 0 1 {name=l444 lab=VDDH}
+T {1/0.5: with M42, the hold's NAND} -40 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3700 0 0 {name=M65 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3670 0 0 {name=l445 lab=CASCODE_HOLD}
+C {lab_pin.sym} 280 3700 0 0 {name=l446 lab=VC_DOWN}
+C {lab_pin.sym} 320 3730 0 0 {name=l447 lab=CASCODE_HOLD_STACK}
+C {lab_pin.sym} 320 3700 0 1 {name=l448 lab=VSS}
+T {0.5/0.6: with M43, the hold's NAND} 260 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3700 0 0 {name=M66 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3730 0 0 {name=l449 lab=VC_DOWN}
+C {lab_pin.sym} 580 3700 0 0 {name=l450 lab=VC}
+C {lab_pin.sym} 620 3670 0 0 {name=l451 lab=VDDH}
+C {lab_pin.sym} 620 3700 0 1 {name=l452 lab=VDDH}
+T {2/0.5: 32 times M7, so it beats M67 once VC is near its bias and the units conduct} 560 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 3700 0 0 {name=M67 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3670 0 0 {name=l453 lab=VC_DOWN}
+C {lab_pin.sym} 880 3700 0 0 {name=l454 lab=CASCODE_HOLD}
+C {lab_pin.sym} 920 3730 0 0 {name=l455 lab=VSS}
+C {lab_pin.sym} 920 3700 0 1 {name=l456 lab=VSS}
+T {0.3/10: weak load, off once the hold lets go, so nothing flows while on or off} 860 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3700 0 0 {name=M68 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3730 0 0 {name=l457 lab=CASCODE_HOLD_STACK}
+C {lab_pin.sym} 1180 3700 0 0 {name=l458 lab=VDDH}
+C {lab_pin.sym} 1220 3670 0 0 {name=l459 lab=VDDH}
+C {lab_pin.sym} 1220 3700 0 1 {name=l460 lab=VDDH}
+T {1/0.5, held off: its drain diode keeps the stack within a diode of a falling VDDH} 1160 3750 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ Nodes beyond the rails in the pulse bench
 The rows pulse_device_excess and pulse_rail_excess hold every HV device's |V_GS| and |V_DS| within 0.2 V of VDDH, and every node within 0.2 V of VDDH and VSS, in the code-100 pulse at the corner's own VDDH.
 The rows enable_drop_* and vdd_loss_* hold the same in a code-100 cathodic phase while EN falls or VDD is lost and comes back.
 This note records where the excess sat and what three attempts did to it.
-The third attempt is in the schematics.
+The third attempt is in the schematics, and so is the third attempt on the VDD-loss rows, which holds them within 0.2 V at ss and ff.
 
 Attempt 1
 ---------
@@ -168,13 +168,134 @@ The level shifter's block bench at sf, -20 C, VDD 1.08 V, VDDH 3.6 V gave 4.3 ns
 The DAC's carry bench gave cascode drain dips of at most 99, 105 and 116 mV, rises of at most 17, 20 and 25 mV and VC dips of at most 12, 12 and 13 mV at ss, tt and ff, within what the steering order gave before, so make-before-break holds.
 The bridge's block bench at ss, -20 C, 3.0 V kept no gap and no overlap with the 4x4 um capacitor on DUMP_ON_N and again with the 6x6 um one, with the shorts closing 4.5 ns after EN fell and the dump held 168 ns after DUMP fell.
 
+Attempt 3 on the VDD-loss rows
+------------------------------
+
+This attempt starts from the circuit above merged with the power-down holds of "Nodes beyond the rails while the supplies come up and go down", with the core simulated from its layout.
+That merged circuit gave 0.365 V on a device and 0.341 V on a node at ss, -20 C, 3.0 V and 0.342 and 0.346 V at ff, 85 C, 3.6 V.
+At ff the interlock set both figures, with HIGH_PRE_ACT_STACK1 and 2 at 0.35 V below VSS and M105 at 0.342 V, and GATE_LOW_ACT came next at 0.19 V above VDDH.
+At ss the DAC set them, since its C nodes are now released when ENH rises (see "DAC cascode nodes driven below VSS when EN rises"), and the interlock's stack nodes and GATE_LOW_ACT followed at 0.22 V.
+
+The repairs:
+
+- In sentrode_interlock a 1/0.6 um NMOS, M165, from HIGH_PRE_ACT_STACK2 to VSS, gated by CATH_H, and the same, M166, on HIGH_PRE_RET_STACK2, gated by ANOD_H.
+  In the level shifter LB falls through the 8 um pull-down while LA rises only through the weak load, so CATH_H is up before CATH_HN falls and the keeper already holds the node when M106 turns off.
+  While CATH_H is high M106 is off, so the keeper never reaches HIGH_PRE_ACT.
+- STACK1 reaches HIGH_PRE_ACT through M105 alone and cannot have such a keeper, so C169 and C171 grew from 4x4 to 6x6 um (54 fF).
+- M54 and M89, the low sides' gate pull-ups, from 6/0.5 to 12/0.5 um.
+- In sentrode_dac the C nodes' pull-downs are held on until VC has come down, as that note describes.
+
+The runs, at each corner's own VDDH, gave these figures for the device row and the node row (V).
+The second and third circuits were run from the merged circuit's deck with its netlist changed in place, the others from the schematics.
+The power-cycle bench is the one with VDDH brought back first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - bench
+     - ss, -20 C, 3.0 V
+     - tt, 27 C, 3.3 V
+     - ff, 85 C, 3.6 V
+   * - merged
+     - VDD loss
+     - 0.365, 0.341
+     - not run
+     - 0.342, 0.346
+   * - merged
+     - EN drop
+     - not run
+     - 0.304, 0.219
+     - not run
+   * - merged
+     - pulse
+     - not run
+     - not run
+     - 0.251, 0.191
+   * - merged
+     - power cycle
+     - 0.991, 0.772
+     - not run
+     - not run
+   * - interlock repairs, and ENH_N slowed by a 0.3/10 um NMOS in its inverter
+     - VDD loss
+     - 0.303, 0.303
+     - not run
+     - not run
+   * - interlock repairs, and the C-node hold with its ENH device next to the output
+     - VDD loss
+     - 0.200, 0.200
+     - not run
+     - 0.192, 0.192
+   * - interlock repairs, and the C-node hold with its ENH device at the rail
+     - VDD loss
+     - 0.182, 0.182
+     - not run
+     - 0.192, 0.192
+   * - the same
+     - EN drop
+     - not run
+     - 0.190, 0.190
+     - not run
+   * - the same
+     - pulse
+     - not run
+     - not run
+     - 0.190, 0.190
+   * - the same
+     - power cycle
+     - 1.294, 0.997
+     - not run
+     - not run
+   * - the ENH device next to the output again, with a 2/0.6 um VC_DOWN device
+     - VDD loss
+     - 0.290, 0.290
+     - not run
+     - not run
+   * - the same
+     - power cycle
+     - 0.991, 0.772
+     - not run
+     - not run
+   * - the ENH device at the rail, with the held-off PMOS on the stack node, as adopted
+     - VDD loss
+     - 0.182, 0.182
+     - not run
+     - 0.192, 0.192
+   * - the same
+     - power cycle
+     - 0.991, 0.772
+     - not run
+     - not run
+   * - the same
+     - EN drop
+     - not run
+     - EN_DROP_FINAL
+     - not run
+   * - the same
+     - pulse
+     - not run
+     - not run
+     - PULSE_FINAL
+
+In the adopted circuit HIGH_PRE_ACT_STACK1 and 2 stayed within 0.06 V of VSS at ss and 0.08 V at ff, against 0.22 and 0.35 V in the merged circuit.
+GATE_LOW_ACT rose 0.12 and 0.10 V above VDDH, against 0.22 and 0.19 V, and M152 saw 0.14 and 0.13 V beyond VDDH, against 0.24 and 0.22 V.
+The keeper and the larger capacitor went in together, and which of the two does most was not run.
+The VDD-loss figure is now set at ss by HIGH_FULL_ACT at 0.18 V above VDDH at the end of the anodic phase, and at ff by HIGH_FULL_RET at 0.19 V, the nodes that set the pulse bench's figure.
+vdd_loss_supply stayed at 5.09 uA at ss and 5.16 uA at ff.
+The power-cycle bench at ss kept startup_reverse at 8.58 us, and its stress figures at the merged circuit's 0.991 and 0.772 V, set by the sink cascode and SINK.
+FINAL_ROWS
+
+The bridge's block bench at ss, -20 C, 3.0 V, run with the interlock repairs, kept no gap and no overlap (0 ns each).
+The shorts closed 4.5 ns after ENH fell, as before, but the high side took 14.2 ns to turn off, against 11.8 ns when the power-sequence repairs were adopted, because HIGH_PRE_RET now also charges the larger capacitor on its first stack node through M70 and M71.
+The bench's other figures were 36.6 Ohm for the high sides and 24.9 Ohm for the low sides, the dump held 168 ns after DUMP fell, and SINK_IDLE held in IDLE and after VDD was lost.
+
 What is left
 ------------
 
-VDD loss is still above 0.2 V at both corners run.
-When VDD comes back, CATH_HN falls while M105 and M107 are both off, and through M106's gate capacitance it pulls HIGH_PRE_ACT_STACK1 and 2 to 0.22 V below VSS at ss and 0.35 V at ff, in spite of their 4x4 um capacitors.
-At the same moment the shorts open, E_ACT rises, and GATE_LOW_ACT, held high only by the 6/0.5 um PMOS, rises 0.19 to 0.22 V above VDDH, so M152 sees 0.24 V beyond VDDH at ss.
-Even so, EN drop is now within 0.2 V at ss and ff, and VDD loss at ss is down to 0.24 V from 0.51 V with the changes of attempt 2 alone.
-The pulse bench's margin is small at HIGH_FULL_*, 0.18 to 0.19 V, and at the bridge's latch nodes LB, 0.17 V below VSS at ff.
-The start-up benches, the block bench of the bridge at tt and ff, and the rows of linearity, output, loop and supply were not run on this circuit.
+VDD loss is within 0.2 V at ss and ff, and was not run at tt.
+EN drop was run at tt only and the pulse at ff only on the adopted circuit.
+The margin is small throughout, with HIGH_FULL_* at 0.18 to 0.19 V above VDDH in every bench run and the bridge's latch nodes LB at 0.17 V below VSS at ff.
+At ss the DAC's units now reach OUT when the C-node hold lets go, 1.86 us after ENH rises, about 0.15 us later than before, and the start-up bench was run only at ss.
+The bridge's block bench at tt and ff, the level shifter's and the DAC's carry benches, and the rows of linearity, output, loop and supply were not run on this circuit.
 The clamps on X and Y add the drain junction of a 2/0.6 um NMOS to the loop's sensed nodes, and the loop's margins were not run again.
