@@ -179,7 +179,7 @@ At ss the DAC set them, since its C nodes are now released when ENH rises (see "
 The repairs:
 
 - In sentrode_interlock a 1/0.6 um NMOS, M165, from HIGH_PRE_ACT_STACK2 to VSS, gated by CATH_H, and the same, M166, on HIGH_PRE_RET_STACK2, gated by ANOD_H.
-  In the level shifter LB falls through the 8 um pull-down while LA rises only through the weak load, so CATH_H is up before CATH_HN falls and the keeper already holds the node when M106 turns off.
+  In the level shifter LB falls through the 8 um pull-down while LA rises only through the weak load, so CATH_H crosses mid-rail 3.3 ns before CATH_HN at ss and 3.4 ns before at ff, and the keeper already holds the node when M106 turns off.
   While CATH_H is high M106 is off, so the keeper never reaches HIGH_PRE_ACT.
 - STACK1 reaches HIGH_PRE_ACT through M105 alone and cannot have such a keeper, so C169 and C171 grew from 4x4 to 6x6 um (54 fF).
 - M54 and M89, the low sides' gate pull-ups, from 6/0.5 to 12/0.5 um.
@@ -269,14 +269,14 @@ The power-cycle bench is the one with VDDH brought back first.
      - not run
    * - the same
      - EN drop
-     - not run
-     - EN_DROP_FINAL
-     - not run
+     - 0.179, 0.179
+     - 0.190, 0.190
+     - 0.187, 0.187
    * - the same
      - pulse
      - not run
      - not run
-     - PULSE_FINAL
+     - 0.190, 0.190
 
 In the adopted circuit HIGH_PRE_ACT_STACK1 and 2 stayed within 0.06 V of VSS at ss and 0.08 V at ff, against 0.22 and 0.35 V in the merged circuit.
 GATE_LOW_ACT rose 0.12 and 0.10 V above VDDH, against 0.22 and 0.19 V, and M152 saw 0.14 and 0.13 V beyond VDDH, against 0.24 and 0.22 V.
@@ -284,17 +284,19 @@ The keeper and the larger capacitor went in together, and which of the two does 
 The VDD-loss figure is now set at ss by HIGH_FULL_ACT at 0.18 V above VDDH at the end of the anodic phase, and at ff by HIGH_FULL_RET at 0.19 V, the nodes that set the pulse bench's figure.
 vdd_loss_supply stayed at 5.09 uA at ss and 5.16 uA at ff.
 The power-cycle bench at ss kept startup_reverse at 8.58 us, and its stress figures at the merged circuit's 0.991 and 0.772 V, set by the sink cascode and SINK.
-FINAL_ROWS
+In the pulse bench at ff with VDDH at 3.0 V the adopted circuit met settling (0.206 us), net_charge (0.018 %), function (0.012 %) and idle_supply (115.7 uA).
+EN drop kept enable_safe at 0.026, 0.024 and 0.024 us and enable_charge at 22.3, 23.5 and 25.9 pC at ss, tt and ff.
+The start-up bench at ss gave startup at 8.58 us, with its stress figures at VDD, 1.08 V, as before.
 
 The bridge's block bench at ss, -20 C, 3.0 V, run with the interlock repairs, kept no gap and no overlap (0 ns each).
-The shorts closed 4.5 ns after ENH fell, as before, but the high side took 14.2 ns to turn off, against 11.8 ns when the power-sequence repairs were adopted, because HIGH_PRE_RET now also charges the larger capacitor on its first stack node through M70 and M71.
+The shorts closed 4.5 ns after ENH fell, as before, but the high side took 14.2 ns to turn off, against 11.8 ns when the power-sequence repairs were adopted, and the only change on that path is the larger capacitor on HIGH_PRE_RET_STACK1, which the pull-up charges through M70 as HIGH_PRE_RET rises.
 The bench's other figures were 36.6 Ohm for the high sides and 24.9 Ohm for the low sides, the dump held 168 ns after DUMP fell, and SINK_IDLE held in IDLE and after VDD was lost.
 
 What is left
 ------------
 
 VDD loss is within 0.2 V at ss and ff, and was not run at tt.
-EN drop was run at tt only and the pulse at ff only on the adopted circuit.
+EN drop is within 0.2 V at all three corners, and the pulse was run on the adopted circuit only at ff, where it is within 0.2 V too.
 The margin is small throughout, with HIGH_FULL_* at 0.18 to 0.19 V above VDDH in every bench run and the bridge's latch nodes LB at 0.17 V below VSS at ff.
 At ss the DAC's units now reach OUT when the C-node hold lets go, 1.86 us after ENH rises, about 0.15 us later than before, and the start-up bench was run only at ss.
 The bridge's block bench at tt and ff, the level shifter's and the DAC's carry benches, and the rows of linearity, output, loop and supply were not run on this circuit.
