@@ -4,7 +4,7 @@ Nodes beyond the rails in the pulse bench
 The rows pulse_device_excess and pulse_rail_excess hold every HV device's |V_GS| and |V_DS| within 0.2 V of VDDH, and every node within 0.2 V of VDDH and VSS, in the code-100 pulse at the corner's own VDDH.
 The rows enable_drop_* and vdd_loss_* hold the same in a code-100 cathodic phase while EN falls or VDD is lost and comes back.
 This note records where the excess sat and what three attempts did to it.
-The third attempt is in the schematics, and so is the third attempt on the VDD-loss rows, which holds them within 0.2 V at ss and ff.
+The third attempt is in the schematics, and so is the third attempt on the VDD-loss rows, which holds them within 0.2 V at all three corners.
 
 Attempt 1
 ---------
@@ -260,7 +260,7 @@ The power-cycle bench is the one with VDDH brought back first.
    * - the ENH device at the rail, with the held-off PMOS on the stack node, as adopted
      - VDD loss
      - 0.182, 0.182
-     - not run
+     - 0.193, 0.193
      - 0.192, 0.192
    * - the same
      - power cycle
@@ -282,7 +282,7 @@ In the adopted circuit HIGH_PRE_ACT_STACK1 and 2 stayed within 0.06 V of VSS at 
 GATE_LOW_ACT rose 0.12 and 0.10 V above VDDH, against 0.22 and 0.19 V, and M152 saw 0.14 and 0.13 V beyond VDDH, against 0.24 and 0.22 V.
 The keeper and the larger capacitor went in together, and which of the two does most was not run.
 The VDD-loss figure is now set at ss by HIGH_FULL_ACT at 0.18 V above VDDH at the end of the anodic phase, and at ff by HIGH_FULL_RET at 0.19 V, the nodes that set the pulse bench's figure.
-vdd_loss_supply stayed at 5.09 uA at ss and 5.16 uA at ff.
+vdd_loss_supply stayed at 5.09, 5.11 and 5.16 uA at ss, tt and ff.
 The power-cycle bench at ss kept startup_reverse at 8.58 us, and its stress figures at the merged circuit's 0.991 and 0.772 V, set by the sink cascode and SINK.
 In the pulse bench at ff with VDDH at 3.0 V the adopted circuit met settling (0.206 us), net_charge (0.018 %), function (0.012 %) and idle_supply (115.7 uA).
 EN drop kept enable_safe at 0.026, 0.024 and 0.024 us and enable_charge at 22.3, 23.5 and 25.9 pC at ss, tt and ff.
@@ -295,8 +295,8 @@ The bench's other figures were 36.6 Ohm for the high sides and 24.9 Ohm for the 
 What is left
 ------------
 
-VDD loss is within 0.2 V at ss and ff, and was not run at tt.
-EN drop is within 0.2 V at all three corners, and the pulse was run on the adopted circuit only at ff, where it is within 0.2 V too.
+VDD loss and EN drop are within 0.2 V at all three corners.
+The pulse was run on the adopted circuit only at ff, where it is within 0.2 V too.
 The margin is small throughout, with HIGH_FULL_* at 0.18 to 0.19 V above VDDH in every bench run and the bridge's latch nodes LB at 0.17 V below VSS at ff.
 At ss the DAC's units now reach OUT when the C-node hold lets go, 1.86 us after ENH rises, about 0.15 us later than before, and the start-up bench was run only at ss.
 The bridge's block bench at tt and ff, the level shifter's and the DAC's carry benches, and the rows of linearity, output, loop and supply were not run on this circuit.
