@@ -274,8 +274,8 @@ The power-cycle bench is the one with VDDH brought back first.
      - 0.187, 0.187
    * - the same
      - pulse
-     - not run
-     - not run
+     - 0.182, 0.182
+     - 0.193, 0.193
      - 0.190, 0.190
 
 In the adopted circuit HIGH_PRE_ACT_STACK1 and 2 stayed within 0.06 V of VSS at ss and 0.08 V at ff, against 0.22 and 0.35 V in the merged circuit.
@@ -284,7 +284,7 @@ The keeper and the larger capacitor went in together, and which of the two does 
 The VDD-loss figure is now set at ss by HIGH_FULL_ACT at 0.18 V above VDDH at the end of the anodic phase, and at ff by HIGH_FULL_RET at 0.19 V, the nodes that set the pulse bench's figure.
 vdd_loss_supply stayed at 5.09, 5.11 and 5.16 uA at ss, tt and ff.
 The power-cycle bench at ss kept startup_reverse at 8.58 us, and its stress figures at the merged circuit's 0.991 and 0.772 V, set by the sink cascode and SINK.
-In the pulse bench at ff with VDDH at 3.0 V the adopted circuit met settling (0.206 us), net_charge (0.018 %), function (0.012 %) and idle_supply (115.7 uA).
+In the pulse bench with VDDH at 3.0 V the adopted circuit met settling (0.073, 0.097 and 0.206 us), net_charge (0.010, 0.010 and 0.018 %), function (0.008, 0.008 and 0.012 %) and idle_supply (115.7 uA) at ss, tt and ff.
 EN drop kept enable_safe at 0.026, 0.024 and 0.024 us and enable_charge at 22.3, 23.5 and 25.9 pC at ss, tt and ff.
 The start-up bench at ss gave startup at 8.58 us, with its stress figures at VDD, 1.08 V, as before.
 
@@ -296,7 +296,7 @@ What is left
 ------------
 
 VDD loss and EN drop are within 0.2 V at all three corners.
-The pulse was run on the adopted circuit only at ff, where it is within 0.2 V too.
+The pulse bench is within 0.2 V at all three corners too.
 The margin is small throughout, with HIGH_FULL_* at 0.18 to 0.19 V above VDDH in every bench run and the bridge's latch nodes LB at 0.17 V below VSS at ff.
 At ss the DAC's units now reach OUT when the C-node hold lets go, 1.86 us after ENH rises, about 0.15 us later than before, and the start-up bench was run only at ss.
 The bridge's block bench at tt and ff, the level shifter's and the DAC's carry benches, and the rows of linearity, output, loop and supply were not run on this circuit.
