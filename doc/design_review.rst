@@ -316,6 +316,23 @@ down" record each attempt.
        stack nodes held by NMOS to VSS or by a held-off PMOS diode to VDDH.
      - startup_reverse at ss, tt and ff
    * - S6
+     - When VDD returned in a cathodic phase, CATH_HN fell with both devices of
+       the HIGH_PRE stack off and pulled its nodes to -0.35 V at ff, and the
+       low side's gate was kicked 0.22 V above VDDH as the shorts opened.
+     - risks silicon
+     - 1/0.6 um keepers on the second stack nodes, gated by CATH_H and ANOD_H,
+       6x6 um capacitors on the first, and 12/0.5 um pull-ups on the low
+       sides' gates.
+     - vdd_loss at ss, tt and ff
+   * - S7
+     - With the DAC's power-down holds, releasing the C nodes at EN rising
+       took them to -0.34 V while VC fell, so the bit-0 cascode saw 0.37 V
+       beyond VDDH when VDD returned at ss and 0.25 V in the pulse at ff.
+     - risks silicon
+     - The C nodes are held until VC has come down (a NAND of ENH and
+       VC_DOWN), with the ENH device at the rail end of its stack.
+     - pulse, enable_drop and vdd_loss at ss, tt and ff
+   * - S8
      - While VDD ramps up before VDDH, HV gates driven from VDD (the
        VDD-present detector, the shifters' inputs, DUMP) sit at VDD with VDDH
        at zero, 1.08 to 1.32 V beyond it.
