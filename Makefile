@@ -160,8 +160,8 @@ pulse: all
 # the datasheet's table from the last make check, whose run folders hold each configuration's values
 datasheet-table: | venv
 	$(PYTHON) -m sentrode.datasheet \
-	  "signoff/sentrode.toml=build/signoff/sentrode/spec/values.csv=core extracted" \
-	  "signoff/core.toml=build/signoff/core/spec/values.csv=core extracted with the sink's wire resistance" > doc/characteristics.rst.part
+	  "signoff/sentrode.toml=build/signoff/sentrode/spec/values.csv=extracted core, schematic bias, DAC and bridge" \
+	  "signoff/core.toml=build/signoff/core/spec/values.csv=extracted core with the sink's wire resistance" > doc/characteristics.rst.part
 	mv doc/characteristics.rst.part doc/characteristics.rst
 
 # the datasheet's copy of the plot is refreshed on purpose, never by a plain run

@@ -130,7 +130,7 @@ library runs at up to 3.6 V.
      - V
 
 The electrode pins must stay within the supplies. At the start of the anodic
-phase E_RET rises 0.10 to 0.18 V above VDDH for a few nanoseconds in the
+phase E_RET rises 0.14 to 0.18 V above VDDH for a few nanoseconds in the
 code-100 pulse (an open item, listed in ``signoff/pending`` as
 pin_overshoot).
 
@@ -154,7 +154,8 @@ Electrical characteristics
 
 The table below gives every row of the specification and of the project, as
 the least, typical (tt, 27 C, VDDH 3.3 V) and largest value over the three
-corners of ``make check``: tt at 27 C and VDDH 3.3 V, ss at -20 C and 3.0 V, ff
+corners of one run of ``make check`` (``.ci/run`` on a clean clone of commit
+177aafe): tt at 27 C and VDDH 3.3 V, ss at -20 C and 3.0 V, ff
 at 85 C and 3.6 V, with fast or slow resistors and capacitors to match. Rows
 with mismatch give the span over 20 fixed-seed samples at typical. The
 netlist column says what was simulated. In ``signoff/sentrode.toml`` the
@@ -167,8 +168,10 @@ the DAC and the bridge are schematics with estimated wire loads. In
 
 Full scale is untrimmed. Over the 20 mismatch samples its error has the span
 given by full_scale_spread, set mostly by the random offset between the two
-op-amps' inputs (about 1.1 % for each millivolt). INL is taken after the
-best-fit gain and offset are removed.
+op-amps' inputs (about 1.1 % for each millivolt). On the extracted core that span, -5.07 to +4.96 %, is
+wider than the 5 % that the project holds it to, and the row stands unmet in
+``signoff/pending``. INL is taken after the best-fit gain and offset are
+removed.
 
 Sequencer
 ---------
@@ -215,7 +218,7 @@ pulse starts from IDLE when trig is high while en is high, and trig is ignored
 while busy. The code is taken from code_in in IDLE and held through the pulse.
 Reset (rst_n low, asynchronous) lands in the break cycle of SHORTING. When en
 falls the sequencer ends the pulse through SHORTING at the next clock, and the
-bridge is already in its safe state within 0.02 us of EN falling (row
+bridge is already in its safe state within 0.03 us of EN falling (row
 enable_safe).
 
 .. code-block:: text
@@ -262,6 +265,11 @@ net charge in a fraction of a second.
 
 Plots
 -----
+
+The transfer, output and loop plots were made by ``make datasheet-plots`` on
+commit 4475a04, with the core extracted, before the last repairs of node
+stress in the bridge's interlock and the DAC's power-down holds. The pulse plot
+comes from the pulse run of ``make check`` on commit 177aafe.
 
 .. figure:: plot_transfer.png
 

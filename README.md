@@ -67,60 +67,61 @@ clock):
 ## Results
 
 Every figure below comes from one run of `make check` (`.ci/run` on a clean
-clone of commit 12b5ad9, with an empty HOME). Later commits change only
-documents. The plot below comes from the same run. All figures are from the
-schematic netlists (bias, dac, core and hbridge on transistors with estimated
-wire loads, the sequencer in Icarus under ngspice's d_cosim), none from an
-extracted layout, since nothing is drawn yet. A row with an `at` VDDH runs at
-that supply at every corner; the others run at the corner's own VDDH in the
-heading. Rows held at one corner, and the mismatch rows (20 fixed-seed samples
-at typical), fill only the first column. The table and the row descriptions
-below it are written by `python3 -m sentrode.results signoff/sentrode.toml
-VALUES`, from the run's `values.csv`.
+clone of commit 177aafe, with an empty HOME). Later commits change only
+documents. The core is drawn: in `signoff/sentrode.toml` the op-amps come from
+signoff's own extraction of their layout, and the sink array and the cascode
+cell from klayout-pex with parallel fingers merged, while the bias, the DAC and
+the H-bridge are schematics with estimated wire loads and the sequencer runs in
+Icarus under ngspice's d_cosim. A row with an `at` VDDH runs at that supply at
+every corner; the others run at the corner's own VDDH in the heading. Rows held
+at one corner, and the mismatch rows (20 fixed-seed samples at typical), fill
+only the first column. The tables and the row descriptions below them are
+written by `python3 -m sentrode.results CONFIG VALUES`, from the run's
+`values.csv`.
 
 | row | unit | limit | tt 27 C, VDDH 3.3 V | ss -20 C, VDDH 3.0 V | ff 85 C, VDDH 3.6 V |
 |---|---|---|---|---|---|
-| rout | MOhm | >= 1 | 138 | 260.2 | 18.39 |
-| compliance | % | <= 1 | 0.0001943 | 0.0001305 | 0.001468 |
-| full_scale | % | <= 10 (stretch) | 0.002039 | 7.843e-05 | 0.005569 |
-| inl | LSB | <= 2 | 0.004904 | 0.003424 | 0.00936 |
-| dnl | LSB | <= 0.9 | 0.3043 |  |  |
-| inl_mismatch | LSB | <= 2 (stretch) | 0.5091 |  |  |
+| rout | MOhm | >= 1 | 138 | 260.2 | 18.34 |
+| compliance | % | <= 1 | 0.0001945 | 0.0001305 | 0.001477 |
+| full_scale | % | <= 10 (stretch) | 0.002039 | 7.843e-05 | 0.005529 |
+| inl | LSB | <= 2 | 0.006265 | 0.004222 | 0.01215 |
+| dnl | LSB | <= 0.9 | 0.4329 |  |  |
+| inl_mismatch | LSB | <= 2 (stretch) | 0.4157 |  |  |
 | monotonic | steps | <= 0 | 0 |  |  |
-| settling | us | <= 1.5 | 0.1061 | 0.06743 | 0.2347 |
-| net_charge | % | <= 0.5 | 0.007809 | 0.009627 | 0.01148 |
-| net_charge_stretch | % | <= 0.1 (stretch) | 0.007809 | 0.009627 | 0.01148 |
-| function_typical | % | <= 3 | 0.008015 |  |  |
-| function | % | <= 20 | 0.008015 | 0.007752 | 0.01155 |
+| settling | us | <= 1.5 | 0.09712 | 0.07272 | 0.2056 |
+| net_charge | % | <= 0.5 | 0.0103 | 0.00951 | 0.01752 |
+| net_charge_stretch | % | <= 0.1 (stretch) | 0.0103 | 0.00951 | 0.01752 |
+| function_typical | % | <= 3 | 0.008053 |  |  |
+| function | % | <= 20 | 0.008053 | 0.00773 | 0.01166 |
 | supply_current | uA | <= 200 | 116 |  |  |
-| phase_margin_code1 | deg | >= 50 | 89.62 | 96.99 | 82.65 |
-| phase_margin_code255 | deg | >= 50 | 85.79 | 88.62 | 85.21 |
-| replica_margin_code1 | deg | >= 50 | 57.34 | 58.61 | 59.55 |
-| replica_margin_code255 | deg | >= 50 | 81.27 | 88.69 | 75.26 |
-| startup | us | <= 20 | 8.603 | 8.571 | 8.715 |
-| model_agreement | % | <= 2 | 0.001405 | 0.0004929 | 0.007327 |
+| phase_margin_code1 | deg | >= 50 | 85.9 | 92.78 | 80.09 |
+| phase_margin_code255 | deg | >= 50 | 85.06 | 87.75 | 84.78 |
+| replica_margin_code1 | deg | >= 50 | 55.15 | 57.75 | 57.02 |
+| replica_margin_code255 | deg | >= 50 | 80.94 | 88.23 | 75.19 |
+| startup | us | <= 20 | 8.592 | 8.576 | 8.696 |
+| model_agreement | % | <= 2 | 0.001404 | 0.0004929 | 0.009622 |
 | sequencer_bench | checks | <= 0 | 0 |  |  |
 | sequencer_reset | outputs | <= 0 | 0 |  |  |
 | slack_slow | ns | >= 0 | 0.601 |  |  |
 | slack_fast | ns | >= 0 | 0.192 |  |  |
 | routing | violations | <= 0 | 0 |  |  |
-| full_scale_spread | % | 3 sigma within -5 and 5 | -3.75 to 3.97 |  |  |
-| idle_supply | uA | <= 200 | 115.7 | 115.7 | 115.7 |
-| startup_reverse | us | <= 20 | 8.599 | 8.571 | 8.715 |
-| vdd_loss_supply | uA | <= 200 | 5.098 | 5.077 | 5.14 |
-| enable_safe | us | <= 0.2 | 0.01901 | 0.02049 | 0.01901 |
-| enable_charge | pC | <= 200 | 18.4 | 17.87 | 20.01 |
-| code_step_up | us | <= 8 | 0.994 | 0.9693 | 1.869 |
-| pulse_device_excess | V | <= 0.2 | 0.4133 | 0.4502 | 0.4327 |
-| pulse_rail_excess | V | <= 0.2 | 0.4158 | 0.451 | 0.4327 |
+| full_scale_spread | % | 3 sigma within -5 and 5 | -5.07 to 4.96 |  |  |
+| idle_supply | uA | <= 200 | 115.7 | 115.8 | 115.7 |
+| startup_reverse | us | <= 20 | 8.592 | 8.575 | 8.695 |
+| vdd_loss_supply | uA | <= 200 | 5.106 | 5.088 | 5.158 |
+| enable_safe | us | <= 0.2 | 0.02415 | 0.02588 | 0.02401 |
+| enable_charge | pC | <= 200 | 23.53 | 22.32 | 25.88 |
+| code_step_up | us | <= 8 | 0.9698 | 0.9617 | 1.876 |
+| pulse_device_excess | V | <= 0.2 | 0.1928 | 0.1817 | 0.1897 |
+| pulse_rail_excess | V | <= 0.2 | 0.1928 | 0.1817 | 0.1897 |
 | startup_device_excess | V | <= 0.2 | 1.2 | 1.08 | 1.32 |
 | startup_rail_excess | V | <= 0.2 | 1.2 | 1.08 | 1.32 |
-| startup_reverse_device_excess | V | <= 0.2 | 2.152 | 1.844 | 2.455 |
-| startup_reverse_rail_excess | V | <= 0.2 | 1.868 | 1.507 | 2.234 |
-| vdd_loss_device_excess | V | <= 0.2 | 0.6055 | 0.639 | 0.5586 |
-| vdd_loss_rail_excess | V | <= 0.2 | 0.6528 | 0.6903 | 0.6024 |
-| enable_drop_device_excess | V | <= 0.2 | 0.4219 | 0.4784 | 0.4323 |
-| enable_drop_rail_excess | V | <= 0.2 | 0.4491 | 0.509 | 0.4323 |
+| startup_reverse_device_excess | V | <= 0.2 | 0.8868 | 0.9908 | 0.7984 |
+| startup_reverse_rail_excess | V | <= 0.2 | 0.6824 | 0.7719 | 0.7984 |
+| vdd_loss_device_excess | V | <= 0.2 | 0.1932 | 0.1816 | 0.1922 |
+| vdd_loss_rail_excess | V | <= 0.2 | 0.1932 | 0.1816 | 0.1922 |
+| enable_drop_device_excess | V | <= 0.2 | 0.1904 | 0.1789 | 0.1871 |
+| enable_drop_rail_excess | V | <= 0.2 | 0.1904 | 0.1789 | 0.1871 |
 
 - rout: output resistance at code 255, least over 0.5 to 2.5 V at the sink output, extracted core.
 - compliance: largest change of I_OUT at code 255 from its value at 1.5 V, over 0.35 to 1.5 V, extracted core.
@@ -164,19 +165,37 @@ VALUES`, from the run's `values.csv`.
 - enable_drop_device_excess: how far any HV device's |V_GS| or |V_DS| goes beyond VDDH while EN falls in a code-100 cathodic phase.
 - enable_drop_rail_excess: how far any node of the circuit goes above VDDH or below VSS while EN falls in a code-100 cathodic phase.
 
-Every row of the specification is met. The project's own rows of device and
-node stress (the ten `*_excess` rows) are not: they stand in
-`signoff/pending` with their reasons, as does everything else not built yet
-(layout, datasheet, the layout fault, trim), so the run ended `SIGNOFF OPEN`.
-The three planted faults were caught. The run took 18 minutes on 8 cores and
-about 120 core-minutes of simulation, most of it in the 23 linearity runs and
-the whole-circuit benches.
+The drawn core alone, in `signoff/core.toml` (the op-amps and the sink array
+from signoff's extraction, the sink with its wire resistance, the cascode cell
+from klayout-pex; bias and DAC as schematics):
 
-The crossings of the ranges that the signoff corners do not pair are in
-`doc/crossings.rst`, and the design review with the second review's findings
-in `doc/design_review.rst`.
+| row | unit | limit | tt 27 C, VDDH 3.3 V | ss -20 C, VDDH 3.0 V | ff 85 C, VDDH 3.6 V |
+|---|---|---|---|---|---|
+| rout | MOhm | >= 1 | 137 | 262.2 | 18.36 |
 
-![code-100 pulse at typical, VDDH 3.0 V, schematic, from the run of commit 12b5ad9](doc/pulse_typical.png)
+- rout: output resistance at code 255, least over 0.5 to 2.5 V at the sink output, extracted core.
+
+Every row of the specification is met at every corner with the core drawn
+and extracted. Three of the project's own rows are not: the full-scale spread,
+which the extracted op-amps widen to -5.07 % against 5 %, and the start-up and
+power-cycle node-stress rows after three recorded attempts. They stand in
+`signoff/pending` with their reasons, as do the cascode cell's LVS, which
+signoff cannot read (a 'tool:' row, with `make lvs-cascode` standing in), two
+planted faults that this run cannot judge, and trim, so both runs ended
+`SIGNOFF OPEN`. The layout fault, the DAC fault and the sequencer fault were
+caught. The fault that ties M2's body to VSS in the schematic no longer reaches
+a simulation once M2 is drawn, and the DAC bias fault cannot show while its row
+fails. The run took 29 minutes on 8 cores and about 183 core-minutes of
+simulation, most of it in the 23 linearity runs and the whole-circuit benches.
+
+The datasheet, `doc/datasheet.rst`, gives the pins, ratings, the
+characteristics of this run with their least, typical and largest values, the
+sequencer's timing, the safe phase widths and the drawn leaves. The crossings of
+the ranges that the signoff corners do not pair are in `doc/crossings.rst`, and
+the design review with the findings of both reviews, the node stress and the
+layout in `doc/design_review.rst`.
+
+![code-100 pulse at typical, VDDH 3.0 V, core extracted, from the run of commit 177aafe](doc/pulse_typical.png)
 
 ## Use
 
