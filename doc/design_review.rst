@@ -135,7 +135,7 @@ run gives a figure, the figure comes from the schematic netlists.
      - In the interlock, the device gated by a weakly held sense node sat next
        to the stack output, so the stack node's charge landed on the sense
        node. HIGH_ON_ACT and HIGH_ON_RET reached -0.85 V at tt, VDDH 3.0 V and
-       -1.1 V at ff, 85 C, 3.6 V (|V_DS| 4.71 V, |V_GS| 4.31 V). The low-side
+       -1.1 V at ff, 85 C, 3.6 V (\|V_DS\| 4.71 V, \|V_GS\| 4.31 V). The low-side
        gates dipped to -0.45 V when the shorts closed.
      - risks silicon
      - Every device gated by a sense node sits at the rail end of its stack,
@@ -262,7 +262,7 @@ dump for about 150 ns after DUMP falls, the same case settled in 0.55 us with
 Node stress
 -----------
 
-The pulse and start-up benches print how far any HV device's |V_GS| or |V_DS|
+The pulse and start-up benches print how far any HV device's \|V_GS\| or \|V_DS\|
 goes beyond VDDH and how far any node goes beyond a rail, and the project holds
 both to 0.2 V at every corner. The faults below were found with those figures
 after the repairs of the second review. The notes "Nodes beyond the rails in

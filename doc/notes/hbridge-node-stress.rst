@@ -1,7 +1,7 @@
 Nodes beyond the rails in the pulse bench
 =========================================
 
-The rows pulse_device_excess and pulse_rail_excess hold every HV device's |V_GS| and |V_DS| within 0.2 V of VDDH, and every node within 0.2 V of VDDH and VSS, in the code-100 pulse at the corner's own VDDH.
+The rows pulse_device_excess and pulse_rail_excess hold every HV device's \|V_GS\| and \|V_DS\| within 0.2 V of VDDH, and every node within 0.2 V of VDDH and VSS, in the code-100 pulse at the corner's own VDDH.
 The rows enable_drop_* and vdd_loss_* hold the same in a code-100 cathodic phase while EN falls or VDD is lost and comes back.
 This note records where the excess sat and what three attempts did to it.
 The third attempt is in the schematics, and so is the third attempt on the VDD-loss rows, which holds them within 0.2 V at all three corners.

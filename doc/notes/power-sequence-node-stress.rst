@@ -1,7 +1,7 @@
 Nodes beyond the rails while the supplies come up and go down
 =============================================================
 
-The rows startup_device_excess and startup_rail_excess hold every HV device's |V_GS| and |V_DS| within 0.2 V of VDDH, and every node within 0.2 V of VDDH and VSS, while VDD and then VDDH ramp up from zero and the first pulse runs.
+The rows startup_device_excess and startup_rail_excess hold every HV device's \|V_GS\| and \|V_DS\| within 0.2 V of VDDH, and every node within 0.2 V of VDDH and VSS, while VDD and then VDDH ramp up from zero and the first pulse runs.
 The rows startup_reverse_device_excess and startup_reverse_rail_excess hold the same while both supplies are cycled off and back with VDDH first.
 The first attempt left 1.08 to 1.32 V in the start-up bench and 1.84 to 2.45 V (device) and 1.51 to 2.23 V (rail) in the power-cycle bench, worst at ff, 85 C, 3.6 V.
 This note records where those figures come from and two further attempts, numbered 2 and 3.
@@ -28,7 +28,7 @@ Where the power-cycle figure comes from
 In the power-cycle bench EN falls at 11 us, both supplies fall from 12 to 14 us, VDDH returns from 18 to 20 us and VDD from 22 to 24 us.
 At ff, 85 C, 3.6 V the figure was set at 14 us, the moment VDDH reaches zero.
 
-The DAC's cascode nodes C0 to C7 reached -2.06 to -2.23 V, and the steering switches to OUT saw |V_GS| up to 2.45 V with VDDH at zero.
+The DAC's cascode nodes C0 to C7 reached -2.06 to -2.23 V, and the steering switches to OUT saw \|V_GS\| up to 2.45 V with VDDH at zero.
 With EN low the unit sources are off and the bits steer to dump, so each C node settles near 1.1 V, where the PMOS steering switch to VSS stops conducting.
 The node is then held only by its junctions in the VDDH n-well and by the cascode's overlap to VC.
 When VDDH falls by 3.6 V the node follows it down by about 3.4 V (1.14 V at 12 us, -0.56 V at 13 us, -2.23 V at 14 us), and no junction stops a p+ node that goes below its own well.
