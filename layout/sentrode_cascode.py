@@ -19,19 +19,9 @@ def gate_strap(cell, x0, fingers, height, net):
     cell.pin("Metal1", net, left, height + 0.33, right, height + 0.63)
 
 
-def body_tap(cell, left, right, net):
-    """p+ row under the active, contacts every 0.36 um, its Metal1 bar carrying the source net."""
-    cell.box("Activ", left, TAP, right, TAP + 0.6)
-    cell.box("pSD", left - 0.03, TAP - 0.03, right + 0.03, TAP + 0.63)
-    x = left + 0.12
-    while x + 0.16 <= right - 0.12:
-        cell.box("Cont", x, TAP + 0.22, x + 0.16, TAP + 0.38)
-        x += 0.36
-    cell.pin("Metal1", net, left, TAP + 0.1, right, TAP + 0.5)
-
-
-def substrate_tap(cell, left, right, y):
-    """p+ row in the substrate, drawn rather than the kit's ptap1, so that no tap resistor is extracted."""
+def tap_row(cell, left, right, y, net, pin_length=None):
+    """p+ row with contacts every 0.36 um and its Metal1 bar, drawn rather than the kit's ptap1,
+    which extraction takes as a resistor to a substrate net of its own."""
     cell.box("Activ", left, y, right, y + 0.6)
     cell.box("pSD", left - 0.03, y - 0.03, right + 0.03, y + 0.63)
     x = left + 0.12
@@ -39,7 +29,7 @@ def substrate_tap(cell, left, right, y):
         cell.box("Cont", x, y + 0.22, x + 0.16, y + 0.38)
         x += 0.36
     cell.box("Metal1", left, y + 0.1, right, y + 0.5)
-    cell.pin("Metal1", "VSS", left, y + 0.1, left + 4.0, y + 0.5)
+    cell.pin("Metal1", net, left, y + 0.1, left + pin_length if pin_length else right, y + 0.5)
 
 
 def sources_down(cell, x0, fingers):
@@ -69,7 +59,7 @@ def cascode(cell, x0, fingers, width, gate, source, drain):
     gate_strap(cell, x0, fingers, height, gate)
     drains_up(cell, x0, fingers, height, drain)
     sources_down(cell, x0, fingers)
-    body_tap(cell, x0 - 0.2, right + 0.2, source)
+    tap_row(cell, x0 - 0.2, right + 0.2, TAP, source)
     inner = (x0 - MARGIN, TAP - MARGIN, right + MARGIN, height + 0.78 + MARGIN)
     cell.device("isolbox", inner[0], inner[1], cont_ring="O",
                 l=(inner[2] - inner[0] + 2.1) * 1e-6, w=(inner[3] - inner[1] + 2.1) * 1e-6)
@@ -102,7 +92,7 @@ def main(path):
     cell.box("Metal1", m2[2] + 0.4, m2[1] + 1.0, mrc[0] - 0.4, m2[1] + 3.0)
     cell.pin("Metal1", "VDDH", m2[0] - 0.68, m2[1] + 1.0, m2[0] - 0.68 + ring, m2[1] + 3.0)
     substrate = m2[1] - 1.05 - 2.0 - 0.6
-    substrate_tap(cell, m2[0], mrc[2], substrate)
+    tap_row(cell, m2[0], mrc[2], substrate, "VSS", pin_length=4.0)
 
     print(f"isolbox M2 {m2[2] - m2[0] + 2.1:.2f} x {m2[3] - m2[1] + 2.1:.2f} um, "
           f"MRC {mrc[2] - mrc[0] + 2.1:.2f} x {mrc[3] - mrc[1] + 2.1:.2f} um")
