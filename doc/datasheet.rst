@@ -155,7 +155,7 @@ Electrical characteristics
 The table below gives every row of the specification and of the project, as
 the least, typical (tt, 27 C, VDDH 3.3 V) and largest value over the three
 corners of one run of ``make check`` (``.ci/run`` on a clean clone of commit
-177aafe): tt at 27 C and VDDH 3.3 V, ss at -20 C and 3.0 V, ff
+7c20a6e): tt at 27 C and VDDH 3.3 V, ss at -20 C and 3.0 V, ff
 at 85 C and 3.6 V, with fast or slow resistors and capacitors to match. Rows
 with mismatch give the span over 20 fixed-seed samples at typical. The
 netlist column says what was simulated. In ``signoff/sentrode.toml`` the
@@ -269,7 +269,7 @@ Plots
 The transfer, output and loop plots were made by ``make datasheet-plots`` on
 commit 4475a04, with the core extracted, before the last repairs of node
 stress in the bridge's interlock and the DAC's power-down holds. The pulse plot
-comes from the pulse run of ``make check`` on commit 177aafe.
+comes from the pulse run of ``make check`` on commit 7c20a6e.
 
 .. figure:: plot_transfer.png
 

@@ -67,7 +67,7 @@ clock):
 ## Results
 
 Every figure below comes from one run of `make check` (`.ci/run` on a clean
-clone of commit 177aafe, with an empty HOME). Later commits change only
+clone of commit 7c20a6e, with an empty HOME). Later commits change only
 documents. The core is drawn: in `signoff/sentrode.toml` the op-amps come from
 signoff's own extraction of their layout, and the sink array and the cascode
 cell from klayout-pex with parallel fingers merged, while the bias, the DAC and
@@ -171,7 +171,7 @@ from klayout-pex; bias and DAC as schematics):
 
 | row | unit | limit | tt 27 C, VDDH 3.3 V | ss -20 C, VDDH 3.0 V | ff 85 C, VDDH 3.6 V |
 |---|---|---|---|---|---|
-| rout | MOhm | >= 1 | 137 | 262.2 | 18.36 |
+| rout | MOhm | >= 1 | 137.2 | 260.8 | 18.36 |
 
 - rout: output resistance at code 255, least over 0.5 to 2.5 V at the sink output, extracted core.
 
@@ -185,7 +185,7 @@ planted faults that this run cannot judge, and trim, so both runs ended
 `SIGNOFF OPEN`. The layout fault, the DAC fault and the sequencer fault were
 caught. The fault that ties M2's body to VSS in the schematic no longer reaches
 a simulation once M2 is drawn, and the DAC bias fault cannot show while its row
-fails. The run took 29 minutes on 8 cores and about 183 core-minutes of
+fails. The run took 27 minutes on 8 cores and about 169 core-minutes of
 simulation, most of it in the 23 linearity runs and the whole-circuit benches.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, ratings, the
@@ -195,7 +195,7 @@ the ranges that the signoff corners do not pair are in `doc/crossings.rst`, and
 the design review with the findings of both reviews, the node stress and the
 layout in `doc/design_review.rst`.
 
-![code-100 pulse at typical, VDDH 3.0 V, core extracted, from the run of commit 177aafe](doc/pulse_typical.png)
+![code-100 pulse at typical, VDDH 3.0 V, core extracted, from the run of commit 7c20a6e](doc/pulse_typical.png)
 
 ## Use
 
