@@ -299,10 +299,11 @@ Layout
      - Size
      - Matching
    * - sentrode_opamp
-     - 124.1 x 55.9 um
-     - input pair dummy-AABBBBAA-dummy in one well; followers mirrored about
-       the cell's axis, each in its own well; their sources ABBA; loads side
-       by side between dummies
+     - 139.2 x 69.4 um
+     - input pair in units of two fingers, dummy-ABBAABBA-dummy, in one well
+       with ties at both ends and along its top; followers mirrored about the
+       cell's axis, each in its own well; their sources ABBA; loads side by
+       side between dummies of their own size
    * - sentrode_sink
      - 165.0 x 86.7 um
      - 100 units of M1 and 2 of MR in three rows of 34 between end dummies,

@@ -346,7 +346,8 @@ Drawing the core
 
 The core's op-amp, sink array and cascode cell were drawn as three leaf cells,
 and the faults below were met while drawing and extracting them. The core's
-circuit did not change, so the plan was not reviewed again.
+topology did not change (L7 resized devices inside the op-amp), so the plan
+was not reviewed again.
 
 .. list-table::
    :header-rows: 1
@@ -404,3 +405,15 @@ circuit did not change, so the plan was not reviewed again.
        drawn 10 % wide) moves the full-scale spread, and the layout fault
        shorts MR's drain to X in the sink array.
      - faults in signoff/sentrode.toml and signoff/core.toml
+   * - L7
+     - With the op-amps extracted finger by finger, the full-scale spread over
+       the 20 fixed seeds was -5.07 to +4.96 %, outside the project's 5 %;
+       the schematic had left three sigma at 4 %.
+     - degrades the product
+     - Both op-amps' input stages grown where their offset comes from: pair
+       72/3 um, followers 48/8 um, loads 4/16 um, with a 44 x 44 um Miller
+       capacitor to keep the replica margin and followers and loads chosen to
+       keep the pair in saturation at ff, 85 C. The op-amp was redrawn.
+     - the project's own row full_scale_spread and the four margin rows, on
+       the extracted core; fault dac_bias_copy_wide, judged once its row
+       passes

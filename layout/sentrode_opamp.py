@@ -111,7 +111,9 @@ def well(x1, y1, x2, y2):
 
 
 AXIS = 47.0
-TOP = 56.5
+CAP_SIDE = 44.0
+CAP = (96.0, 25.5)
+TOP = CAP[1] + CAP_SIDE + 0.5
 
 # compensation resistor along the foot, O1 at its left head
 cell.device("rppd", 92.0, 1.0, 90, w=0.5e-6, l=90e-6, b=0)
@@ -123,11 +125,11 @@ cell.via(RZ_CZ, RZ_Y, "Metal1", "Metal3")
 PTAP_Y = tap("ptap1", "VSS", 2.0, 3.0, 123.2)
 PTAP_M1 = 3.9
 
-# nmos row
+# nmos row: the loads' two fingers share VSS, between dummies of their own size
 NY = 5.5
-dummy_left = Mos("nmosHV", 3.0, NY, 2, 16)
-load = Mos("nmosHV", 20.44, NY, 4, 16, ng=2)
-dummy_right = Mos("nmosHV", 54.26, NY, 2, 16)
+dummy_left = Mos("nmosHV", 3.0, NY, 4, 16)
+load = Mos("nmosHV", 20.44, NY, 8, 16, ng=2)
+dummy_right = Mos("nmosHV", 54.26, NY, 4, 16)
 m7 = Mos("nmosHV", 72.5, NY, 16, 2, ng=4)
 mpd = Mos("nmosHV", 84.0, NY, 2, 0.6)
 
@@ -145,7 +147,11 @@ DM_LINE = load.strap("DM", [0, 1], to_strip=0)
 load.stub("VSS", [1], PTAP_M1)
 load.bus("O1", [2], 6.5, reach=[X_O1])
 
-O1_LINE = m7.strap("O1", [0, 1, 2, 3], reach=[RZ_O1])
+# O1 runs above the loads' DM strap to the resistor's head, and drops to M7's gate strap
+O1_LINE = m7.strap("O1", [0, 1, 2, 3])
+O1_ROUTE, X_O1_DROP = 11.6, 78.0
+wire("Metal2", "O1", RZ_O1 - 0.2, O1_ROUTE - 0.15, X_O1_DROP + 0.2, O1_ROUTE + 0.15)
+trunk("O1", X_O1_DROP, O1_LINE, O1_ROUTE)
 m7.stub("VSS", [0, 2, 4], PTAP_M1)
 OUT_LINE = 7.0
 m7.bus("OUT", [1, 3], OUT_LINE)
@@ -156,76 +162,85 @@ cell.via(men.strip(1), ENB_LINE, pad=0.3)
 men.stub("VSS", [0], PTAP_M1)
 ENH_LOW = men.strap("ENH", [0], reach=[X_ENH])
 
-trunk("O1", RZ_O1, RZ_Y, O1_LINE)
+trunk("O1", RZ_O1, RZ_Y, O1_ROUTE)
 
-# input followers, mirrored about the axis
-FY = 14.0
-mfp = Mos("pmosHV", AXIS - 2.0 - 35.34, FY, 64, 4, ng=8)
-mfn = Mos("pmosHV", AXIS + 2.0, FY, 64, 4, ng=8, mirror=True)
+# input followers, mirrored about the axis, with their wells tied to their sources
+FY = 16.0
+mfp = Mos("pmosHV", AXIS - 2.0 - (4 * 8.38 + 0.3), FY, 48, 8, ng=4)
+mfn = Mos("pmosHV", AXIS + 2.0, FY, 48, 8, ng=4, mirror=True)
 X_FP, X_FN, X_VSS_P, X_VSS_N, X_INP, X_INN = 44.0, 50.0, 30.0, 64.0, 12.0, 82.0
 taps = {}
 for device, source, gate, x_vss in ((mfp, "FP", "INP", X_VSS_P), (mfn, "FN", "INN", X_VSS_N)):
-    well(device.x - 1.0, 11.0, device.x + device.width + 1.0, 23.0)
-    taps[source] = tap("ntap1", source, device.x, 12.0, device.width)
-    device.bus(source, [0, 2, 4, 6, 8], 15.0)
-    device.bus("VSS", [1, 3, 5, 7], 21.0)
-    device.strap(gate, list(range(8)))
-    trunk("VSS", x_vss, PTAP_Y, 21.0)
+    well(device.x - 1.0, FY - 3.0, device.x + device.width + 1.0, device.top + 1.0)
+    taps[source] = tap("ntap1", source, device.x, FY - 2.0, device.width)
+    device.bus(source, [0, 2, 4], FY + 1.0)
+    device.bus("VSS", [1, 3], device.top - 1.0)
+    device.strap(gate, list(range(4)))
+    trunk("VSS", x_vss, PTAP_Y, device.top - 1.0)
+GATE_TOP = mfp.top + 0.5
 
-# input pair in ABBA with dummies at the ends
-PY = 26.5
-pair = Mos("pmosHV", AXIS - 17.05, PY, 90, 3, ng=10)
-well(pair.x - 3.0, 25.0, pair.x + pair.width + 3.0, 36.7)
+# input pair: units of two fingers in the order A B B A A B B A, a dummy at each end
+PY = mfp.top + 4.5
+pair = Mos("pmosHV", AXIS - (18 * 3.38 + 0.3) / 2, PY, 162, 3, ng=18)
+well(pair.x - 3.0, PY - 1.5, pair.x + pair.width + 3.0, pair.top + 3.2)
 # TAIL ties stand at the ends, so both sides stay free for the gate straps
 tail_left = tap("ntap1", "TAIL", pair.x - 2.0, PY, 9.0, vertical=True)
 tail_right = tap("ntap1", "TAIL", pair.x + pair.width + 1.0, PY, 9.0, vertical=True)
-pair.bus("TAIL", [0, 1, 3, 5, 7, 9, 10], 27.5, reach=[tail_left, tail_right])
-pair.bus("O1", [2, 8], 30.0)
-pair.bus("DM", [4, 6], 32.0)
-pair.strap("FN", [3, 4, 5, 6], side="bottom")
-FP_GATE = pair.strap("FP", [1, 2], reach=[pair.gate(8)[1]])
-pair.strap("FP", [7, 8], metal2=False)
-cell.via(sum(pair.gate(7)) / 2, FP_GATE, pad=0.3)
-cell.via(sum(pair.gate(8)) / 2, FP_GATE, pad=0.3)
+TAIL_BUS, O1_BUS, DM_BUS = PY + 1.0, PY + 3.5, PY + 5.5
+pair.bus("TAIL", [0] + list(range(1, 18, 2)) + [18], TAIL_BUS, reach=[tail_left, tail_right])
+pair.bus("O1", [2, 8, 10, 16], O1_BUS)
+pair.bus("DM", [4, 6, 12, 14], DM_BUS)
+pair.strap("FN", [3, 4, 5, 6], side="bottom", reach=[pair.gate(14)[1]])
+pair.strap("FN", [11, 12, 13, 14], side="bottom", metal2=False)
+FP_GATE = pair.strap("FP", [1, 2], reach=[pair.gate(16)[1]])
+for group in ([7, 8, 9, 10], [15, 16]):
+    pair.strap("FP", group, metal2=False)
+    for i in group:
+        cell.via(sum(pair.gate(i)) / 2, FP_GATE, pad=0.3)
+FN_GATE = PY - 0.5
+for i in (11, 12, 13, 14):
+    cell.via(sum(pair.gate(i)) / 2, FN_GATE, pad=0.3)
 pair.strap("TAIL", [0], to_strip=0, metal2=False)
-pair.strap("TAIL", [9], to_strip=10, metal2=False)
-
-trunk("DM", X_DM, DM_LINE, 32.0)
-trunk("O1", X_O1, 6.5, 30.0)
-trunk("FP", X_FP, taps["FP"], 41.2)
-trunk("FN", X_FN, taps["FN"], 43.2)
+pair.strap("TAIL", [17], to_strip=18, metal2=False)
+# and a row above the FP strap, so that no part of the 61 um wide well lies 20 um from a tie
+tap("ntap1", "TAIL", pair.x, pair.top + 1.5, pair.width)
 
 # VDDH well
-VY = 40.2
-sources = Mos("pmosHV", AXIS - 65.82 / 2, VY, 32, 16, ng=4)
-well(5.5, 38.7, 87.7, 54.5)
-IB_LOW = sources.strap("IB", [0, 1, 2, 3], side="bottom")
-sources.bus("FP", [0, 4], 41.2)
-sources.bus("FN", [2], 43.2, reach=[X_FN])
-VDDH_TAP = tap("ntap1", "VDDH", 6.5, 49.2, 80.4)
-sources.stub("VDDH", [1, 3], 49.3)
+VY = pair.top + 6.7
+trunk("DM", X_DM, DM_LINE, DM_BUS)
+trunk("O1", X_O1, 6.5, O1_BUS)
+trunk("FP", X_FP, taps["FP"], VY + 1.0)
+trunk("FN", X_FN, taps["FN"], VY + 3.0)
 
-MY = 51.2
+sources = Mos("pmosHV", AXIS - 65.82 / 2, VY, 32, 16, ng=4)
+well(5.5, VY - 1.5, 87.7, VY + 14.3)
+IB_LOW = sources.strap("IB", [0, 1, 2, 3], side="bottom")
+sources.bus("FP", [0, 4], VY + 1.0)
+sources.bus("FN", [2], VY + 3.0, reach=[X_FN])
+VDDH_TAP = tap("ntap1", "VDDH", 6.5, VY + 9.0, 80.4)
+sources.stub("VDDH", [1, 3], VY + 9.1)
+
+MY = VY + 11.0
 mb = Mos("pmosHV", 7.0, MY, 10, 4, ng=5)
 mt = Mos("pmosHV", mb.x + mb.width + 1.0, MY, 8, 4, ng=4)
 m8 = Mos("pmosHV", mt.x + mt.width + 1.0, MY, 16, 4, ng=8)
 mep = Mos("pmosHV", 85.5, MY, 1, 0.5)
 X_IB, X_VDDH, X_TAIL = 18.0, 24.0, 38.0
 for device, drain in ((mb, "IB"), (mt, "TAIL"), (m8, "OUT")):
-    device.stub("VDDH", range(0, device.ng + 1, 2), 50.1)
-    device.bus(drain, range(1, device.ng + 1, 2), 52.2)
+    device.stub("VDDH", range(0, device.ng + 1, 2), MY - 1.1)
+    device.bus(drain, range(1, device.ng + 1, 2), MY + 1.0)
     device.strap("IB", list(range(device.ng)), reach=[m8.gate(7)[1]] if device is mb else ())
-mep.stub("VDDH", [0], 50.1)
-mep.bus("ENB", [1], 51.7, reach=[X_ENB])
+mep.stub("VDDH", [0], MY - 1.1)
+mep.bus("ENB", [1], MY + 0.5, reach=[X_ENB])
 mep.strap("ENH", [0], reach=[X_ENH])
 
 trunk("IB", X_IB, IB_LOW, TOP)
 trunk("VDDH", X_VDDH, VDDH_TAP, TOP)
-trunk("TAIL", X_TAIL, 27.5, 52.2)
+trunk("TAIL", X_TAIL, TAIL_BUS, MY + 1.0)
 trunk("OUT", X_OUT, OUT_LINE, TOP)
-trunk("INP", X_INP, 22.5, TOP)
-trunk("INN", X_INN, 22.5, TOP)
-trunk("ENB", X_ENB, ENB_LINE, 51.7)
+trunk("INP", X_INP, GATE_TOP, TOP)
+trunk("INN", X_INN, GATE_TOP, TOP)
+trunk("ENB", X_ENB, ENB_LINE, MY + 0.5)
 trunk("ENH", X_ENH, ENH_LOW, TOP)
 
 # output clamp
@@ -246,8 +261,7 @@ trunk("CL2", links[2], 11.5, 23.5)
 trunk("VSS", links[3], PTAP_Y, 23.5)
 
 # Miller capacitor, CZ on the top plate
-CAP = (96.0, 27.0)
-cell.device("cmim", *CAP, w=28e-6, l=28e-6)
+cell.device("cmim", *CAP, w=CAP_SIDE * 1e-6, l=CAP_SIDE * 1e-6)
 cell.via(X_OUT_RIGHT, 30.0, "Metal3", "Metal5")
 cell.box("Metal5", X_OUT_RIGHT - 0.2, 29.8, CAP[0], 30.2)
 trunk("CZ", RZ_CZ, RZ_Y, 45.0)
@@ -257,7 +271,7 @@ cell.box("TopVia1", RZ_CZ - 0.21, 44.79, RZ_CZ + 0.21, 45.21)
 cell.box("TopMetal1", RZ_CZ - 0.9, 44.0, CAP[0] + 0.5, 46.0)
 
 # thick gate oxide over every device but the resistor
-cell.box("ThickGateOx", 1.5, 2.3, 125.5, TOP)
+cell.box("ThickGateOx", 1.5, 2.3, 125.5, MY + 5.0)
 
 # a Via2 wherever Metal3 crosses Metal2 of its own net
 for layer, net, box in wires:

@@ -9,15 +9,15 @@ T {8/4 ng=4: 4 uA tail} 360 -660 0 0 0.18 0.18 {}
 T {16/16 ng=2: 2 uA follower source, long for matching} 680 -660 0 0 0.18 0.18 {}
 T {16/16 ng=2: matched to MSP} 1000 -660 0 0 0.18 0.18 {}
 T {ng=8: 8 uA second stage} 1320 -660 0 0 0.18 0.18 {}
-T {64/4 ng=8: lifts 80 mV by |V_GS|, 0.4 mV sigma} 680 -360 0 0 0.18 0.18 {}
-T {64/4 ng=8: matched to MFP} 1000 -360 0 0 0.18 0.18 {}
-T {36/3 ng=4: gm sets the unity-gain frequency, larger costs replica margin} 360 -460 0 0 0.18 0.18 {}
-T {36/3 ng=4: matched to M3} 40 -460 0 0 0.18 0.18 {}
-T {2/16: long and narrow, so its mismatch refers small to the input} 40 -210 0 0 0.18 0.18 {}
-T {2/16: matched to M5} 360 -210 0 0 0.18 0.18 {}
+T {48/8 ng=4: lifts 80 mV by |V_GS|, long for the pair's headroom at ff, 0.3 mV sigma} 680 -360 0 0 0.18 0.18 {}
+T {48/8 ng=4: matched to MFP} 1000 -360 0 0 0.18 0.18 {}
+T {72/3 ng=8: area for a 0.42 mV offset share, its gate load costs replica margin} 360 -460 0 0 0.18 0.18 {}
+T {72/3 ng=8: matched to M3} 40 -460 0 0 0.18 0.18 {}
+T {4/16: long, so its mismatch refers small to the input; W/L keeps the pair in saturation at ff} 40 -210 0 0 0.18 0.18 {}
+T {4/16: matched to M5} 360 -210 0 0 0.18 0.18 {}
 T {16/2 ng=4: gm for the second pole, same in both instances} 1320 -210 0 0 0.18 0.18 {}
 T {0.5/90: zero near 5 MHz, lifts the phase lost at the follower outputs} 1640 -410 0 0 0.18 0.18 {}
-T {28x28: Miller, sets the unity-gain frequency} 1640 -260 0 0 0.18 0.18 {}
+T {44x44: Miller, sets the unity-gain frequency below the replica's pole at Y} 1640 -260 0 0 0.18 0.18 {}
 T {40/1: clamp, three |V_GS| near 2 V, own wells} 1960 -460 0 0 0.18 0.18 {}
 T {40/1: as MC1} 1960 -310 0 0 0.18 0.18 {}
 T {40/1: as MC1} 1960 -160 0 0 0.18 0.18 {}
@@ -56,32 +56,32 @@ C {lab_pin.sym} 1300 -570 2 0 {name=l24 lab=OUT}
 C {lab_pin.sym} 1260 -600 0 0 {name=l25 lab=IB}
 C {lab_pin.sym} 1300 -630 2 0 {name=l26 lab=VDDH}
 C {lab_pin.sym} 1300 -600 2 0 {name=l27 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -300 0 0 {name=MFP l=4u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -300 0 0 {name=MFP l=8u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -270 2 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 620 -300 0 0 {name=l29 lab=INP}
 C {lab_pin.sym} 660 -330 2 0 {name=l30 lab=FP}
 C {lab_pin.sym} 660 -300 2 0 {name=l31 lab=FP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 -300 0 0 {name=MFN l=4u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -300 0 0 {name=MFN l=8u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -270 2 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 940 -300 0 0 {name=l33 lab=INN}
 C {lab_pin.sym} 980 -330 2 0 {name=l34 lab=FN}
 C {lab_pin.sym} 980 -300 2 0 {name=l35 lab=FN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 -400 0 0 {name=M3 l=3u w=36u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -400 0 0 {name=M3 l=3u w=72u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -370 2 0 {name=l36 lab=O1}
 C {lab_pin.sym} 300 -400 0 0 {name=l37 lab=FP}
 C {lab_pin.sym} 340 -430 2 0 {name=l38 lab=TAIL}
 C {lab_pin.sym} 340 -400 2 0 {name=l39 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M4 l=3u w=36u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M4 l=3u w=72u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 2 0 {name=l40 lab=DM}
 C {lab_pin.sym} -20 -400 0 0 {name=l41 lab=FN}
 C {lab_pin.sym} 20 -430 2 0 {name=l42 lab=TAIL}
 C {lab_pin.sym} 20 -400 2 0 {name=l43 lab=TAIL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=M5 l=16u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=M5 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 2 0 {name=l44 lab=DM}
 C {lab_pin.sym} -20 -150 0 0 {name=l45 lab=DM}
 C {lab_pin.sym} 20 -120 2 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 20 -150 2 0 {name=l47 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 -150 0 0 {name=M6 l=16u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 -150 0 0 {name=M6 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -180 2 0 {name=l48 lab=O1}
 C {lab_pin.sym} 300 -150 0 0 {name=l49 lab=DM}
 C {lab_pin.sym} 340 -120 2 0 {name=l50 lab=VSS}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1300 -150 2 0 {name=l55 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1600 -350 0 0 {name=RZ w=0.5e-6 l=90e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -380 0 0 {name=l56 lab=O1}
 C {lab_pin.sym} 1600 -320 2 0 {name=l57 lab=CZ}
-C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=CC model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=CC model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -230 0 0 {name=l58 lab=CZ}
 C {lab_pin.sym} 1600 -170 2 0 {name=l59 lab=OUT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -400 0 0 {name=MC1 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -19,3 +19,5 @@ At code 1 node Y is driven only through MRC at 200 nA, so it sees a large part o
 A capacitor on V_SET and twice the follower current did not help, while a smaller pair and the later zero did.
 The 36/3 um pair with the 28 x 28 um capacitor keeps the replica margin at code 1 at 57 to 60 degrees over the three corners.
 The main loop crosses over at 1.3 MHz at code 255 and tt, against 1.4 MHz before.
+
+These sizes left three sigma of full scale near 4 % on the schematic and above 5 % on the extracted core; the input stage was grown again as told in the note on the full-scale spread on the extracted core.
