@@ -266,10 +266,10 @@ net charge in a fraction of a second.
 Plots
 -----
 
-The transfer, output and loop plots were made by ``make datasheet-plots`` on
-commit 4475a04, with the core extracted, before the last repairs of node
-stress in the bridge's interlock and the DAC's power-down holds. The pulse plot
-comes from the pulse run of ``make check`` on commit 7c20a6e.
+The plots were made by ``make datasheet-plots`` on commit 2d322af, with the
+op-amps, the sink array and the cascode cell extracted and the bias, the DAC
+and the bridge from their schematics. The pulse plot comes from that target's
+own code-100 pulse at typical and VDDH 3.0 V.
 
 .. figure:: plot_transfer.png
 
