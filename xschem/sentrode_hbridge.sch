@@ -200,15 +200,3 @@ C {lab_pin.sym} 1480 1320 0 0 {name=l221 lab=BRIDGE_ENABLE_N}
 C {lab_pin.sym} 1520 1350 0 0 {name=l222 lab=VSS}
 C {lab_pin.sym} 1520 1320 0 0 {name=l223 lab=VSS}
 T {1/0.6: drives four shifters} 1460 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1540 0 0 {name=M15 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l224 lab=SINK}
-C {lab_pin.sym} -20 1540 0 0 {name=l225 lab=GATE_DUMP}
-C {lab_pin.sym} 20 1510 0 0 {name=l226 lab=E_RET}
-C {lab_pin.sym} 20 1540 0 0 {name=l227 lab=VDDH}
-T {4/0.5: E_RET down to SINK while the dump runs} -40 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1540 0 0 {name=M16 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1570 0 0 {name=l228 lab=SINK}
-C {lab_pin.sym} 280 1540 0 0 {name=l229 lab=ANOD_HN}
-C {lab_pin.sym} 320 1510 0 0 {name=l230 lab=E_RET}
-C {lab_pin.sym} 320 1540 0 0 {name=l231 lab=VDDH}
-T {4/0.5: carries the anodic current until the low side conducts} 260 1590 0 0 0.2 0.2 {}
