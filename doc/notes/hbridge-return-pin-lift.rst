@@ -99,7 +99,7 @@ The dips below VSS come from the shorts' last few hundred millivolts of gate swi
 The net charge rose from 8 to 10 pC to 16 to 18 pC, because M15 passes current from E_RET's high side into SINK at the start of CATHODIC until the dump opens, and nothing matches it at the start of ANODIC.
 At ff with VDDH at 3.0 V the device figure, which the row does not hold at that supply, was 0.2007 V at the ANOD shifter's latch node LB, against 0.1995 V at the CATH shifter's LB for the circuit before the attempt.
 At tt the EN-drop bench kept enable_safe at 0.025 us, enable_charge at 23.1 pC and both stress figures at 0.190 V, and the VDD-loss bench kept vdd_loss_supply at 5.11 uA and both stress figures at 0.193 V.
-In the VDD-loss bench E_RET still rose 0.050 V above VDDH when its high side opened into the safe state, since M15 and M16 are off there.
+In the VDD-loss bench E_RET rose 0.050 V above VDDH when its high side opened into the safe state, since M15 and M16 are off there, against 0.191 V at the start of ANODIC for the circuit before the attempt.
 The bridge's block bench kept no gap and no overlap at tt, 27 C, 3.3 V, at ss, -20 C, 3.0 V, at ff, 85 C, 3.6 V and at sf, -20 C, 3.6 V with VDD at 1.08 V.
 
 .. list-table::
@@ -141,7 +141,8 @@ The attempt was not kept, because the pins still went a few millivolts below VSS
 What is left
 ------------
 
-The circuit is as the first attempt left it, so E_RET still rises 0.17 V above VDDH at tt and 0.18 V at ff at the start of ANODIC, E_ACT 0.08 V in SHORT, and both pins fall 0.05 V below VSS when the shorts open.
+The circuit is as the first attempt left it, so E_RET still rises 0.17 V above VDDH at tt and 0.18 V at ff at the start of ANODIC, E_ACT 0.06 to 0.08 V in SHORT, and both pins fall 0.05 V below VSS when the shorts open.
 The third attempt is the best found, with neither pin above VDDH at ss, tt or ff and at most 4.6 mV below VSS, at the cost of about 8 pC of net charge.
-Its dips come from the shorts' own gates as they open, and would need the pins driven off VSS before that moment, which neither attempt did.
+Its dips come from the last part of the shorts' gate swing as they open, when M15 has little drive from SINK at ss and E_ACT is reached only through the electrode's 2 kOhm.
+Removing them would need both pins driven off VSS before their shorts let go.
 It was not run at code 255, in the start-up and power-cycle benches, in EN drop and VDD loss at ss and ff, or in the mismatch run.
