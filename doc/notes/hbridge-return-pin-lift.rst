@@ -68,7 +68,8 @@ M16 is on from the start of ANODIC and carries the anodic current from E_RET int
 The larger M15 drains the lift of a high side's gate at a phase end, and pulls the electrode down from VDDH through E_RET in the first cycle of SHORT.
 In sentrode_interlock the pull-ups of SHORT_BUFFER_ACT and SHORT_BUFFER_RET, M122 and M132, became 0.3/2 um and 0.3/1 um, each with a 4x4 um cap_cmim to VSS.
 The shorts still close as fast as before, but E_RET's short now opens a few nanoseconds before E_ACT's, so M15 lifts E_RET off VSS first and the electrode carries E_ACT up as its short lets go.
-Short runs of the pulse bench to 22 us at tt with VDDH at 3.0 V tried the wider M15 alone (dips of 0.016 V) and then with the short order (0.003 V), and a run to 70 us at ff with VDDH at 3.6 V showed E_RET within VDDH at the start of ANODIC once M16 was in.
+Short runs of the pulse bench to 22 us at tt with VDDH at 3.0 V left dips of 16 mV below VSS with the wider M15 alone, 2.9 mV with E_ACT's short opening late, and 1.3 mV with both shorts' opening slowed as above.
+A run to 70 us at ff with VDDH at 3.6 V then showed E_RET within VDDH at the start of ANODIC once M16 was in.
 
 .. list-table::
    :header-rows: 1
