@@ -137,6 +137,7 @@ The bridge's block bench kept no gap and no overlap at tt, 27 C, 3.3 V, at ss, -
      - -16.3, -0.5
      - -12.2, -0.1
 
+The circuit before the attempt, run in the same bench at ss, -20 C, 3.0 V, gave the same switch resistances, 0.944 mA as the lowest sink current, E_RET 0.161 V above VDDH, both pins 0.054 V below VSS, and the shorts closed 4.5 ns after ENH fell, so the slower SHORT_BUFFER edges cost 0.4 ns there.
 The attempt was not kept, because the pins still went a few millivolts below VSS.
 
 What is left
