@@ -18,3 +18,7 @@ At ss -20 C that reltol left the initial operating point unsolved, and the trans
 Raising trtol to 20 stopped the run on a timestep too small in M2's isolbox diode, and 100 ns edges did the same.
 
 With three runs side by side on a shared machine the testbench now takes 81 s at tt, 145 s at ss -20 C and 84 s at ff 85 C.
+
+With the grown op-amp the main loop crosses over at 0.26 to 0.43 MHz at code 255, and the holds no longer settle to 0.01 LSB at the top codes.
+Against separate operating points on the schematic the samples lag by up to 0.035 LSB at tt, 0.008 LSB at ss and 0.061 LSB at ff, at code 255, and the lag grows with the code, so the best-fit line takes most of it; the holds were kept, since settling to 0.01 LSB at ff would take about half again the simulated time.
+In the CI run of commit 893c7e6 each linearity run took 270 to 345 s with eight runs side by side; KLU gave the same samples to 1e-6 LSB at tt, ss, ff and one mismatch sample in 191 to 215 s with two runs side by side, against 257 s for the default solver at tt, and the deck now uses it.
