@@ -155,7 +155,7 @@ Electrical characteristics
 The table below gives every row of the specification and of the project, as
 the least, typical (tt, 27 C, VDDH 3.3 V) and largest value over the three
 corners of one run of ``make check`` (``.ci/run`` on a clean clone of commit
-7c20a6e): tt at 27 C and VDDH 3.3 V, ss at -20 C and 3.0 V, ff
+a3225ce): tt at 27 C and VDDH 3.3 V, ss at -20 C and 3.0 V, ff
 at 85 C and 3.6 V, with fast or slow resistors and capacitors to match. Rows
 with mismatch give the span over 20 fixed-seed samples at typical. The
 netlist column says what was simulated. In ``signoff/sentrode.toml`` the
@@ -168,10 +168,9 @@ the DAC and the bridge are schematics with estimated wire loads. In
 
 Full scale is untrimmed. Over the 20 mismatch samples its error has the span
 given by full_scale_spread, set mostly by the random offset between the two
-op-amps' inputs (about 1.1 % for each millivolt). On the extracted core that span, -5.07 to +4.96 %, is
-wider than the 5 % that the project holds it to, and the row stands unmet in
-``signoff/pending``. INL is taken after the best-fit gain and offset are
-removed.
+op-amps' inputs (about 1.1 % for each millivolt). On the extracted core that
+span is -2.26 to +2.67 %, inside the 5 % that the project holds it to. INL is
+taken after the best-fit gain and offset are removed.
 
 Sequencer
 ---------

@@ -4,8 +4,8 @@
 * not the bridge's own edges. It runs in build/model, next to the compiled model.
 
 .param vdd=3.0 vddl=1.2
-* typical parameters, from the model bench at tt on the extracted core
-.param i_unit=200n ratio=50 rout=370Meg
+* typical parameters, from the model bench at tt on the extracted core (CI run of commit a3225ce)
+.param i_unit=200n ratio=50 rout=534Meg
 
 .model sink_model sentrode_sink i_unit={i_unit} ratio={ratio} rout={rout}
 .func on(control) {0.5 * (1 + tanh((control - 0.6) / 0.05))}

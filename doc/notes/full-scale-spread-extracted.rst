@@ -28,3 +28,6 @@ With the schematic op-amp the loop bench gave replica margins at code 1 of 65.5,
 The layout grew to 139.2 x 69.4 um; its 61 um wide pair well needed a tie row along its top for the kit's latch-up rule (20 um to a tie).
 
 ``signoff sim signoff/sentrode.toml output loop`` on the redrawn, extracted op-amp gave full_scale_spread -2.26 to +2.67 % (sigma 0.82 %, sigma of V_X - V_Y 0.63 mV over the same 20 seeds), replica margins at code 1 of 62.8 to 64.9 degrees and main margins of 88.1 degrees or more.
+
+The lower crossover costs speed that the rows leave room for. In the CI run of commit a3225ce, settling after a phase edge is 0.25 to 0.41 us against 0.07 to 0.21 us before (limit 1.5 us), the net charge of a code-100 pulse 0.018 to 0.025 % against 0.0095 to 0.018 %, and V_DAC settles after a step from code 0 to 255 in 1.48 to 2.14 us against 0.96 to 1.88 us (limit 8 us).
+The same run gave full_scale_spread -2.26 to +2.67 %, replica margins at code 1 of 62.8 to 64.9 degrees, and caught the fault dac_bias_copy_wide on that row.

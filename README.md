@@ -67,8 +67,9 @@ clock):
 ## Results
 
 Every figure below comes from one run of `make check` (`.ci/run` on a clean
-clone of commit 7c20a6e, with an empty HOME). Later commits change only
-documents. The core is drawn: in `signoff/sentrode.toml` the op-amps come from
+clone of commit a3225ce, with an empty HOME). Later commits change only
+documents and the typical parameters that `model/pulse.sp` types in, which
+no row reads. The core is drawn: in `signoff/sentrode.toml` the op-amps come from
 signoff's own extraction of their layout, and the sink array and the cascode
 cell from klayout-pex with parallel fingers merged, while the bias, the DAC and
 the H-bridge are schematics with estimated wire loads and the sequencer runs in
@@ -81,47 +82,47 @@ written by `python3 -m sentrode.results CONFIG VALUES`, from the run's
 
 | row | unit | limit | tt 27 C, VDDH 3.3 V | ss -20 C, VDDH 3.0 V | ff 85 C, VDDH 3.6 V |
 |---|---|---|---|---|---|
-| rout | MOhm | >= 1 | 138 | 260.2 | 18.34 |
-| compliance | % | <= 1 | 0.0001945 | 0.0001305 | 0.001477 |
+| rout | MOhm | >= 1 | 202.2 | 300.2 | 56.68 |
+| compliance | % | <= 1 | 0.0001355 | 0.0001092 | 0.0004751 |
 | full_scale | % | <= 10 (stretch) | 0.002039 | 7.843e-05 | 0.005529 |
-| inl | LSB | <= 2 | 0.006265 | 0.004222 | 0.01215 |
-| dnl | LSB | <= 0.9 | 0.4329 |  |  |
-| inl_mismatch | LSB | <= 2 (stretch) | 0.4157 |  |  |
+| inl | LSB | <= 2 | 0.004747 | 0.002054 | 0.01093 |
+| dnl | LSB | <= 0.9 | 0.437 |  |  |
+| inl_mismatch | LSB | <= 2 (stretch) | 0.3851 |  |  |
 | monotonic | steps | <= 0 | 0 |  |  |
-| settling | us | <= 1.5 | 0.09712 | 0.07272 | 0.2056 |
-| net_charge | % | <= 0.5 | 0.0103 | 0.00951 | 0.01752 |
-| net_charge_stretch | % | <= 0.1 (stretch) | 0.0103 | 0.00951 | 0.01752 |
-| function_typical | % | <= 3 | 0.008053 |  |  |
-| function | % | <= 20 | 0.008053 | 0.00773 | 0.01166 |
+| settling | us | <= 1.5 | 0.3251 | 0.2474 | 0.407 |
+| net_charge | % | <= 0.5 | 0.02035 | 0.01832 | 0.02475 |
+| net_charge_stretch | % | <= 0.1 (stretch) | 0.02035 | 0.01832 | 0.02475 |
+| function_typical | % | <= 3 | 0.01583 |  |  |
+| function | % | <= 20 | 0.01583 | 0.01409 | 0.01902 |
 | supply_current | uA | <= 200 | 116 |  |  |
-| phase_margin_code1 | deg | >= 50 | 85.9 | 92.78 | 80.09 |
-| phase_margin_code255 | deg | >= 50 | 85.06 | 87.75 | 84.78 |
-| replica_margin_code1 | deg | >= 50 | 55.15 | 57.75 | 57.02 |
-| replica_margin_code255 | deg | >= 50 | 80.94 | 88.23 | 75.19 |
-| startup | us | <= 20 | 8.592 | 8.576 | 8.696 |
-| model_agreement | % | <= 2 | 0.001404 | 0.0004929 | 0.009622 |
+| phase_margin_code1 | deg | >= 50 | 101.4 | 106.1 | 91.08 |
+| phase_margin_code255 | deg | >= 50 | 91.14 | 95.72 | 88.14 |
+| replica_margin_code1 | deg | >= 50 | 64.91 | 62.79 | 64.51 |
+| replica_margin_code255 | deg | >= 50 | 82.14 | 93.21 | 74 |
+| startup | us | <= 20 | 8.81 | 8.751 | 8.892 |
+| model_agreement | % | <= 2 | 0.0014 | 0.0004952 | 0.009619 |
 | sequencer_bench | checks | <= 0 | 0 |  |  |
 | sequencer_reset | outputs | <= 0 | 0 |  |  |
 | slack_slow | ns | >= 0 | 0.601 |  |  |
 | slack_fast | ns | >= 0 | 0.192 |  |  |
 | routing | violations | <= 0 | 0 |  |  |
-| full_scale_spread | % | 3 sigma within -5 and 5 | -5.07 to 4.96 |  |  |
+| full_scale_spread | % | 3 sigma within -5 and 5 | -2.26 to 2.67 |  |  |
 | idle_supply | uA | <= 200 | 115.7 | 115.8 | 115.7 |
-| startup_reverse | us | <= 20 | 8.592 | 8.575 | 8.695 |
-| vdd_loss_supply | uA | <= 200 | 5.106 | 5.088 | 5.158 |
-| enable_safe | us | <= 0.2 | 0.02415 | 0.02588 | 0.02401 |
-| enable_charge | pC | <= 200 | 23.53 | 22.32 | 25.88 |
-| code_step_up | us | <= 8 | 0.9698 | 0.9617 | 1.876 |
-| pulse_device_excess | V | <= 0.2 | 0.1928 | 0.1817 | 0.1897 |
-| pulse_rail_excess | V | <= 0.2 | 0.1928 | 0.1817 | 0.1897 |
+| startup_reverse | us | <= 20 | 8.813 | 8.749 | 8.892 |
+| vdd_loss_supply | uA | <= 200 | 5.107 | 5.088 | 5.158 |
+| enable_safe | us | <= 0.2 | 0.02413 | 0.02594 | 0.02402 |
+| enable_charge | pC | <= 200 | 23.55 | 22.35 | 25.9 |
+| code_step_up | us | <= 8 | 1.693 | 1.48 | 2.142 |
+| pulse_device_excess | V | <= 0.2 | 0.1928 | 0.1816 | 0.1897 |
+| pulse_rail_excess | V | <= 0.2 | 0.1928 | 0.1816 | 0.1897 |
 | startup_device_excess | V | <= 0.2 | 1.2 | 1.08 | 1.32 |
 | startup_rail_excess | V | <= 0.2 | 1.2 | 1.08 | 1.32 |
-| startup_reverse_device_excess | V | <= 0.2 | 0.8868 | 0.9908 | 0.7984 |
+| startup_reverse_device_excess | V | <= 0.2 | 0.8997 | 1.003 | 0.7984 |
 | startup_reverse_rail_excess | V | <= 0.2 | 0.6824 | 0.7719 | 0.7984 |
-| vdd_loss_device_excess | V | <= 0.2 | 0.1932 | 0.1816 | 0.1922 |
-| vdd_loss_rail_excess | V | <= 0.2 | 0.1932 | 0.1816 | 0.1922 |
-| enable_drop_device_excess | V | <= 0.2 | 0.1904 | 0.1789 | 0.1871 |
-| enable_drop_rail_excess | V | <= 0.2 | 0.1904 | 0.1789 | 0.1871 |
+| vdd_loss_device_excess | V | <= 0.2 | 0.1933 | 0.1817 | 0.1921 |
+| vdd_loss_rail_excess | V | <= 0.2 | 0.1933 | 0.1817 | 0.1921 |
+| enable_drop_device_excess | V | <= 0.2 | 0.1903 | 0.1789 | 0.1872 |
+| enable_drop_rail_excess | V | <= 0.2 | 0.1903 | 0.1789 | 0.1872 |
 
 - rout: output resistance at code 255, least over 0.5 to 2.5 V at the sink output, extracted core.
 - compliance: largest change of I_OUT at code 255 from its value at 1.5 V, over 0.35 to 1.5 V, extracted core.
@@ -171,22 +172,28 @@ from klayout-pex; bias and DAC as schematics):
 
 | row | unit | limit | tt 27 C, VDDH 3.3 V | ss -20 C, VDDH 3.0 V | ff 85 C, VDDH 3.6 V |
 |---|---|---|---|---|---|
-| rout | MOhm | >= 1 | 137.2 | 260.8 | 18.36 |
+| rout | MOhm | >= 1 | 198 | 334 | 56.7 |
 
 - rout: output resistance at code 255, least over 0.5 to 2.5 V at the sink output, extracted core.
 
 Every row of the specification is met at every corner with the core drawn
-and extracted. Three of the project's own rows are not: the full-scale spread,
-which the extracted op-amps widen to -5.07 % against 5 %, and the start-up and
-power-cycle node-stress rows after three recorded attempts. They stand in
-`signoff/pending` with their reasons, as do the cascode cell's LVS, which
-signoff cannot read (a 'tool:' row, with `make lvs-cascode` standing in), two
-planted faults that this run cannot judge, and trim, so both runs ended
-`SIGNOFF OPEN`. The layout fault, the DAC fault and the sequencer fault were
-caught. The fault that ties M2's body to VSS in the schematic no longer reaches
-a simulation once M2 is drawn, and the DAC bias fault cannot show while its row
-fails. The run took 27 minutes on 8 cores and about 169 core-minutes of
-simulation, most of it in the 23 linearity runs and the whole-circuit benches.
+and extracted, and so is the project's full-scale spread, -2.26 to +2.67 %
+over the 20 mismatch samples with the op-amps' input stages grown. The
+start-up and power-cycle node-stress rows are not met after three recorded
+attempts. They stand in `signoff/pending` with their reasons, as do the
+cascode cell's LVS, which signoff cannot read (a 'tool:' row, with
+`make lvs-cascode` standing in), the return pin's lift above VDDH after three
+recorded attempts, one planted fault that no longer reaches a simulation, and
+trim, so both runs ended `SIGNOFF OPEN`. The layout fault, the two DAC faults
+and the sequencer fault were caught. The fault that ties M2's body to VSS in
+the schematic no longer reaches a simulation once M2 is drawn.
+
+The run took 35 minutes on 8 cores, above the 30 that CI aims at, and about
+222 core-minutes of simulation (about 111 minutes on 2 cores), most of it in
+the 23 linearity runs and the whole-circuit benches. The run of commit 7c20a6e
+took 27 minutes and 169 core-minutes. On this machine a code-100 pulse at tt
+took 362 s with the earlier op-amp and 356 s with the grown one, side by side,
+so the longer run does not come from the grown op-amp.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, ratings, the
 characteristics of this run with their least, typical and largest values, the
@@ -195,7 +202,7 @@ the ranges that the signoff corners do not pair are in `doc/crossings.rst`, and
 the design review with the findings of both reviews, the node stress and the
 layout in `doc/design_review.rst`.
 
-![code-100 pulse at typical, VDDH 3.0 V, core extracted, from the run of commit 7c20a6e](doc/pulse_typical.png)
+![code-100 pulse at typical, VDDH 3.0 V, core extracted, from make datasheet-plots on commit ad09739](doc/pulse_typical.png)
 
 ## Use
 
