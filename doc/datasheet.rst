@@ -267,8 +267,8 @@ Plots
 
 The plots were made by ``make datasheet-plots`` on commit 2d322af, with the
 op-amps, the sink array and the cascode cell extracted and the bias, the DAC
-and the bridge from their schematics. The pulse plot comes from that target's
-own code-100 pulse at typical and VDDH 3.0 V.
+and the bridge from their schematics. The pulse plot comes from the code-100 pulse at
+typical and VDDH 3.0 V in the run of ``make check`` on commit a3225ce.
 
 .. figure:: plot_transfer.png
 

@@ -4,7 +4,27 @@ import pytest
 from sentrode import pins
 from test_stress import write_raw
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+# a raw file cut off inside its third point, with a nan in its second
+GARBLED = """Title: pulse
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 3
+Variables:
+\t0\ttime\ttime
+\t1\tv(vddh)\tvoltage
+\t2\tv(e_act)\tvoltage
+\t3\tv(e_ret)\tvoltage
+Values:
+ 0\t0.0
+\t3.3
+\t3.0
+\t3.1
+ 1\t1e-6
+\t3.3
+\tnan
+ 2
+"""
 
 
 def waves(act_peak, ret_peak, act_dip=0.0, ret_dip=0.0):
@@ -51,4 +71,6 @@ def test_missing_pin_fails(tmp_path):
 
 def test_missing_and_garbled_raw_fail(tmp_path):
     assert pins.main([str(tmp_path / "none.raw")]) == 1
-    assert pins.main([str(CASES / "pins_garbled.raw")]) == 1
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(GARBLED)
+    assert pins.main([str(garbled)]) == 1

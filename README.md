@@ -202,7 +202,7 @@ the ranges that the signoff corners do not pair are in `doc/crossings.rst`, and
 the design review with the findings of both reviews, the node stress and the
 layout in `doc/design_review.rst`.
 
-![code-100 pulse at typical, VDDH 3.0 V, core extracted, from make datasheet-plots on commit ad09739](doc/pulse_typical.png)
+![code-100 pulse at typical, VDDH 3.0 V, core extracted, from the CI run of commit a3225ce](doc/pulse_typical.png)
 
 ## Use
 
