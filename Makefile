@@ -91,6 +91,16 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice | kpex venv
 	$(PYTHON) -m sentrode.netlists extracted build/netlist/$*.spice $* build/kpex/$*/$*__$*/$*_k25d_pex_netlist.spice > $@.part
 	mv $@.part $@
 
+# signoff's own Magic extraction of the op-amp with its fingers merged, for the whole-circuit runs;
+# klayout-pex takes its Miller capacitor for wire capacitance, so it is not used here
+pex: build/pex/sentrode_opamp.spice
+
+build/pex/sentrode_opamp.spice: build/gds/sentrode_opamp.gds build/netlist/sentrode_opamp.spice | venv
+	@mkdir -p build/pex
+	signoff extract signoff/core.toml sentrode_opamp > build/pex/sentrode_opamp.log 2>&1 || { tail -20 build/pex/sentrode_opamp.log; exit 1; }
+	$(PYTHON) -m sentrode.netlists merged build/netlist/sentrode_opamp.spice sentrode_opamp build/extracted/sentrode_opamp.spice > $@.part
+	mv $@.part $@
+
 # the kit's KLayout LVS deck on the cascode cell, standing in for signoff's LVS
 LVS_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 

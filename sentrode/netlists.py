@@ -57,6 +57,17 @@ def cdl(schematic, name):
     return "\n".join([f".SUBCKT {name} {' '.join(kept)}", *lines, ".ENDS"]) + "\n"
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    """A SPICE number with its scale letter (2u, 0.38p, 1e-06)."""
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
+    if not found:
+        raise MeasureError(f"{text}: not a number")
+    return float(found[1]) * SCALE.get(found[2], 1.0)
+
+
 def merged_fingers(body):
     """MOS fingers in parallel (same gate, body, model and length, drain and source in either order)
     as one device with their widths, junction areas and perimeters summed, as an LVS merge does."""
@@ -69,7 +80,7 @@ def merged_fingers(body):
             continue
         drain, gate, source, bulk, model = nodes
         params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        key = (frozenset((drain, source)), gate, bulk, model, params.get("l"))
+        key = (frozenset((drain, source)), gate, bulk, model, f"{number(params['l']):.6g}" if "l" in params else None)
         if key not in groups:
             groups[key] = {"name": words[0], "nodes": (drain, gate, source, bulk, model), "sums": {}, "fingers": 0}
             order.append(key)
@@ -79,7 +90,7 @@ def merged_fingers(body):
         for item in ("w", "as", "ad", "ps", "pd"):
             source_item = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}.get(item, item) if swapped else item
             if source_item in params:
-                group["sums"][item] = group["sums"].get(item, 0.0) + float(params[source_item])
+                group["sums"][item] = group["sums"].get(item, 0.0) + number(params[source_item])
     for key in order:
         group = groups[key]
         sizes = " ".join(f"{item}={value:.6g}" for item, value in group["sums"].items())
@@ -87,8 +98,8 @@ def merged_fingers(body):
     return kept
 
 
-def extracted(pex, schematic, name):
-    """A klayout-pex netlist with the schematic's port order and parallel fingers merged;
+def extracted(pex, schematic, name, tool="klayout-pex"):
+    """An extracted netlist with the schematic's port order and parallel fingers merged;
     every net that only capacitors touch is refused."""
     ports, _ = subcircuit(schematic, name)
     found, body = subcircuit(pex, name)
@@ -110,23 +121,24 @@ def extracted(pex, schematic, name):
         raise MeasureError(f"{pex}: no capacitance extracted")
     order = {port.upper(): port for port in found}
     header = f".subckt {name} {' '.join(order[port.upper()] for port in ports)}"
-    return "\n".join([f"* klayout-pex extraction of {name}, ports in the schematic's order", header, *body, ".ends"]) + "\n"
+    return "\n".join([f"* {tool} extraction of {name}, fingers merged, ports in the schematic's order", header, *body, ".ends"]) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="netlists of a drawn cell for the kit's LVS deck and for simulation")
-    parser.add_argument("kind", choices=("cdl", "extracted"))
+    parser.add_argument("kind", choices=("cdl", "extracted", "merged"))
     parser.add_argument("schematic")
     parser.add_argument("cell")
-    parser.add_argument("pex", nargs="?", help="klayout-pex's netlist, for kind extracted")
+    parser.add_argument("pex", nargs="?", help="klayout-pex's netlist for kind extracted, Magic's for kind merged")
     args = parser.parse_args(argv)
     try:
         if args.kind == "cdl":
             sys.stdout.write(cdl(args.schematic, args.cell))
         else:
             if not args.pex:
-                raise MeasureError("no klayout-pex netlist given")
-            sys.stdout.write(extracted(args.pex, args.schematic, args.cell))
+                raise MeasureError("no extracted netlist given")
+            tool = "klayout-pex" if args.kind == "extracted" else "Magic"
+            sys.stdout.write(extracted(args.pex, args.schematic, args.cell, tool))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -49,6 +49,25 @@ def test_fingers_on_other_gates_stay_apart():
     assert any("G1" in line and "w=3e-06" in line and "ng=2" in line for line in merged)
 
 
+def test_magic_sizes_with_scale_letters_are_merged(tmp_path):
+    path = tmp_path / "magic.spice"
+    path.write_text(".subckt sentrode_cascode VG2 VGRC SINK X VDAC Y VDDH VSS\n"
+                    "X0 SINK VG2 X X sg13_hv_nmos ad=0.38p pd=2.38u as=0.5p ps=3u w=2u l=0.6u pre_layout=0\n"
+                    "X1 X VG2 SINK X sg13_hv_nmos ad=0.25p pd=1.5u as=0.38p ps=2.38u w=2u l=600n pre_layout=0\n"
+                    "X2 VDAC VGRC Y Y sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=4u l=0.6u\n"
+                    "C0 SINK VDAC 2f\n.ends\n")
+    text = netlists.extracted(path, SCHEMATIC, "sentrode_cascode", "Magic")
+    fingers = [line for line in text.splitlines() if "VG2" in line and "sg13_hv_nmos" in line]
+    assert len(fingers) == 1
+    assert "w=4e-06" in fingers[0] and "ad=7.6e-13" in fingers[0] and "as=7.5e-13" in fingers[0] and "l=6e-07" in fingers[0]
+    assert text.splitlines()[0].startswith("* Magic extraction")
+
+
+def test_a_size_that_is_no_number_is_refused():
+    with pytest.raises(MeasureError, match="not a number"):
+        netlists.merged_fingers(["X0 D G S S sg13_hv_nmos w=2x l=1u"])
+
+
 def test_extracted_refuses_a_net_held_only_by_capacitors(tmp_path):
     path = tmp_path / "floating.spice"
     path.write_text(PEX_TEXT().replace("Cext_2 X VSS 3.1f", "Cext_2 X VSS 3.1f\nCext_3 $I7 VDDH 3.4f"))
