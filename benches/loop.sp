@@ -15,6 +15,9 @@ loop gain of the main and replica loops
 * 1 TOhm from every node to ground: without it the operating point of the bridge, with the capacitors
 * on its stack nodes, does not converge, and it moves SINK's free voltage by 2 uV
 .options rshunt=1e12
+* every AC analysis solves its operating point again from the junction guess, which plain Newton
+* never reaches here, so its 100 first iterations are skipped
+.options noopiter
 
 * supplies and reference
 vddh vddh 0 {vdd}
@@ -126,12 +129,12 @@ alter vcharge dc = $&charge
 
 * free SINK voltage
 let top = supply - 0.05
-dc vsteer 1.5 $&top 10m
+dc vsteer 1.5 $&top 20m
 let sink_free = 0
 meas dc sink_free when i(vsteer)=0
-let low = sink_free - 10m
-let high = sink_free + 10m
-dc vsteer $&low $&high 0.2m
+let low = sink_free - 20m
+let high = sink_free + 20m
+dc vsteer $&low $&high 1m
 let sink_fine = 0
 meas dc sink_fine when i(vsteer)=0
 if sink_fine = 0
@@ -198,12 +201,12 @@ alter vc7 dc = $&vhigh
 alter vsteer dc = 0.5
 let low = 0.1 - supply + 2.55m*2k
 let high = low + 1.2
-dc vcharge $&low $&high 10m
+dc vcharge $&low $&high 20m
 let charge_free = -10
 meas dc charge_free when i(vsteer)=0
-let low = charge_free - 10m
-let high = charge_free + 10m
-dc vcharge $&low $&high 0.2m
+let low = charge_free - 20m
+let high = charge_free + 20m
+dc vcharge $&low $&high 1m
 let charge_fine = -10
 meas dc charge_fine when i(vsteer)=0
 if charge_fine = -10
