@@ -44,16 +44,13 @@ build/netlist build/cosim:
 	mkdir -p $@
 
 # sequencer for d_cosim, one build for each set of phase widths a bench runs
-cosim: build/cosim/sequencer_pulse.vvp build/cosim/sequencer_supply.vvp build/cosim/sequencer_startup.vvp
+cosim: build/cosim/sequencer_pulse.vvp build/cosim/sequencer_supply.vvp
 
 build/cosim/sequencer_pulse.vvp: $(RTL) Makefile | build/cosim
 	iverilog -g2012 -s sequencer_cosim -o $@ $(RTL)
 
 build/cosim/sequencer_supply.vvp: $(RTL) Makefile | build/cosim
 	iverilog -g2012 -s sequencer_cosim -P sequencer_cosim.T_CATH=30 -P sequencer_cosim.T_ANOD=30 -o $@ $(RTL)
-
-build/cosim/sequencer_startup.vvp: $(RTL) Makefile | build/cosim
-	iverilog -g2012 -s sequencer_cosim -P sequencer_cosim.T_CATH=20 -P sequencer_cosim.T_ANOD=20 -o $@ $(RTL)
 
 # drawn leaves of the core, one script each
 LAYOUTS := sentrode_opamp sentrode_sink sentrode_cascode
@@ -129,7 +126,7 @@ build/model/sentrode_sink.osdi: model/sentrode_sink.va
 # terminals of every HV device, saved by the benches that print the largest device voltages
 saves: build/save/whole.inc build/save/hbridge.inc
 
-build/save/whole.inc: benches/pulse.sp $(NETLISTS) | venv
+build/save/whole.inc: benches/startup.sp $(NETLISTS) | venv
 	@mkdir -p build/save
 	$(PYTHON) -m sentrode.stress $< --saves > $@
 

@@ -6,7 +6,6 @@
 
 .include ../build/netlist/sentrode.spice
 .include sequencer_drive.inc
-.include ../build/save/whole.inc
 .save i(vsense) i(vddh) i(vddl) v(cath) v(anod) v(short) v(dump) v(e_act) v(e_ret)
 
 * supplies ramp up from zero, so that the start is a plain operating point
@@ -16,8 +15,7 @@ vbuffer vbuffer 0 pwl(0 0 2u {vddl})
 * the reference starts once VDDH is up, as one powered from VDDH would
 iref vddh iref pwl(0 0 2u 0 2.1u 5u)
 
-* sequencer inputs: clock, reset and trigger from the bench
-vclock clock_source 0 pulse(0 {vddl} 500n 5n 5n 495n 1u)
+* sequencer inputs: reset and trigger from the bench
 vreset reset_source 0 pwl(0 0 4.2u 0 4.205u {vddl})
 vtrig trig_source 0 pwl(0 0 12u 0 12.005u {vddl} 13u {vddl} 13.005u 0)
 ven en_source 0 pwl(0 0 2u {vddl})
@@ -38,8 +36,10 @@ vsense electrode_ret e_ret 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 116u
-write pulse.raw
+* the bridges make ngspice lower trtol from 7 to 1 for the whole circuit, which this bench's figures
+* do not need; the node stress, which does, is measured in the startup bench
+set xtrtol=7
+tran 50n 116u 0 250n
 let current = i(vsense)
 let cath = v(cath)
 let anod = v(anod)

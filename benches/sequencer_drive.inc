@@ -1,11 +1,15 @@
 * sequencer under d_cosim, driving the IP through kit buffers
-* the bench defines vbuffer, clock_source, reset_source, trig_source, en_source and code_source0 to 7
+* the bench defines vbuffer, reset_source, trig_source, en_source and code_source0 to 7
 
-
-* the clock reaches only the sequencer, so it enters the bridge through its source resistance at a
-* flop's input load; a kit buffer here switched twice a period and took two thirds of the time steps
+* 1 MHz clock, rising at 0.5 us and every 1 us after, with 1 ns edges behind its 1 kOhm source
+* resistance. It reaches only the sequencer's bridge, which draws no current. The XSPICE square
+* source marks its edges as temporary breakpoints, where a pulse source's breakpoints cut the next
+* step to a tenth, and a flop's 5 fF on the pin (5 ps) held the solver to picosecond steps after
+* every edge; both took three of every four time steps between the phase edges.
+aclock 0 clock_source clock_generator
+.model clock_generator square(cntl_array=[-1 1] freq_array=[1e6 1e6] out_low=0 out_high={vddl}
++ duty_cycle=0.5 rise_time=1n fall_time=1n)
 rclock clock_source clock_pin 1k
-cclock clock_pin 0 5f
 
 * other inputs with real edges, each through 1 kOhm into a kit buffer
 rreset reset_source reset_pin 1k

@@ -14,7 +14,6 @@ vbuffer vbuffer 0 pwl(0 0 2u {vddl})
 * the reference starts once VDDH is up, as one powered from VDDH would
 iref vddh iref pwl(0 0 2u 0 2.1u 5u)
 
-vclock clock_source 0 pulse(0 {vddl} 500n 5n 5n 495n 1u)
 vreset reset_source 0 pwl(0 0 4.2u 0 4.205u {vddl})
 vtrig trig_source 0 pwl(0 0 12u 0 12.005u {vddl} 13u {vddl} 13.005u 0)
 ven en_source 0 pwl(0 0 2u {vddl})
@@ -33,7 +32,9 @@ vsense electrode_ret e_ret 0
 
 * cathodic phase from 20.5 to 50.5 us, settled over the last 20 us
 .control
-tran 50n 52u
+* trtol back at ngspice's 7 from the 1 that the bridges impose, as in the pulse bench
+set xtrtol=7
+tran 50n 52u 0 250n
 meas tran ivddh avg i(vddh) from=30u to=50u
 meas tran ivdd avg i(vddl) from=30u to=50u
 meas tran istim avg i(vsense) from=30u to=50u

@@ -14,8 +14,7 @@ vbuffer vbuffer 0 pwl(0 0 2u {vddl})
 * the reference starts once VDDH is up, as one powered from VDDH would
 iref vddh iref pwl(0 0 2u 0 2.1u 5u)
 
-* sequencer inputs: clock, reset and trigger from the bench
-vclock clock_source 0 pulse(0 {vddl} 500n 5n 5n 495n 1u)
+* sequencer inputs: reset and trigger from the bench
 vreset reset_source 0 pwl(0 0 4.2u 0 4.205u {vddl})
 vtrig trig_source 0 pwl(0 0 12u 0 12.005u {vddl} 13u {vddl} 13.005u 0)
 ven en_source 0 pwl(0 0 2u {vddl})

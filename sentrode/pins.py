@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from sentrode import rawfile
+from sentrode import rawfile, windows
 from sentrode.table import MeasureError, report
 
 
@@ -34,16 +34,23 @@ def main(argv=None):
     parser.add_argument("raw", help="ngspice raw file with the pin and supply voltages")
     parser.add_argument("--pins", nargs="+", default=["e_act", "e_ret"])
     parser.add_argument("--supply", default="vddh")
+    parser.add_argument("--window", nargs=3, action="append", default=[], metavar=("NAME", "START", "STOP"),
+                        help="take the figures over this span alone, in us, and print them under NAME_")
     args = parser.parse_args(argv)
     try:
-        found = excursions(rawfile.read(args.raw), [pin.lower() for pin in args.pins], args.supply.lower())
-        figures = {}
-        for pin, (high, _, low, _) in found.items():
-            figures[f"{pin}_above_supply_v"] = high
-            figures[f"{pin}_below_ground_v"] = low
-        report(figures)
-        for pin, (_, high_time, _, low_time) in found.items():
-            print(f"{pin} highest at {high_time * 1e6:.4f} us, lowest at {low_time * 1e6:.4f} us")
+        spans = windows.parse(args.window)
+        vectors = rawfile.read(args.raw)
+        for name, start, stop in spans or [("", None, None)]:
+            found = excursions(windows.cut(vectors, start, stop) if name else vectors,
+                               [pin.lower() for pin in args.pins], args.supply.lower())
+            prefix = f"{name}_" if name else ""
+            figures = {}
+            for pin, (high, _, low, _) in found.items():
+                figures[f"{prefix}{pin}_above_supply_v"] = high
+                figures[f"{prefix}{pin}_below_ground_v"] = low
+            report(figures)
+            for pin, (_, high_time, _, low_time) in found.items():
+                print(f"{pin} highest at {high_time * 1e6:.4f} us, lowest at {low_time * 1e6:.4f} us")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,11 @@
 import argparse
+import re
 import sys
 
 import numpy as np
 from scipy.integrate import trapezoid
 
+from sentrode import windows
 from sentrode.pulse import crossings, first_after, plateau, settle_time, window
 from sentrode.table import MeasureError, read, report
 
@@ -91,8 +93,8 @@ def safe_time(time, current, enable, vddh, gates, margin=0.1):
     if not len(falling):
         raise MeasureError("EN never falls")
     start = falling[0]
-    if not np.any(crossings(time, enable, True) < start):
-        raise MeasureError("EN falls before it rises")
+    if not np.any(enable[time < start] > 0.5 * (np.min(enable) + np.max(enable))):
+        raise MeasureError("EN falls before it is high")
     t, rail = window(time, vddh, start, time[-1])
     if np.min(rail) < 2.0:
         raise MeasureError("VDDH is not up while EN falls")
@@ -113,30 +115,41 @@ def safe_time(time, current, enable, vddh, gates, margin=0.1):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="start-up and supply figures of the whole circuit")
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--window", nargs=2, metavar=("START", "STOP"), help="measure this span of the run alone, in us")
+    common.add_argument("--prefix", default="", help="put this before every figure's name")
     cases = parser.add_subparsers(dest="case", required=True)
-    cases.add_parser("ready", help="supplies from zero, then EN and a pulse").add_argument("table", help="wrdata table with time, current, en and cath")
-    cases.add_parser("loss", help="VDD lost during a phase").add_argument("table", help="wrdata table with time, current, vdd and supply (VDDH current)")
-    cases.add_parser("step", help="code 0 to 255 and back while idle").add_argument("table", help="wrdata table with time, vdac and code7")
-    cases.add_parser("enable", help="EN dropped during a phase").add_argument("table", help="wrdata table with time, current, en, vddh and the bridge gates")
+    cases.add_parser("ready", parents=[common], help="supplies from zero, then EN and a pulse").add_argument("table", help="wrdata table with time, current, en and cath")
+    cases.add_parser("loss", parents=[common], help="VDD lost during a phase").add_argument("table", help="wrdata table with time, current, vdd and supply (VDDH current)")
+    cases.add_parser("step", parents=[common], help="code 0 to 255 and back while idle").add_argument("table", help="wrdata table with time, vdac and code7")
+    cases.add_parser("enable", parents=[common], help="EN dropped during a phase").add_argument("table", help="wrdata table with time, current, en, vddh and the bridge gates")
     args = parser.parse_args(argv)
+    columns = {
+        "ready": ["time", "current", "en", "cath"],
+        "loss": ["time", "current", "vdd", "supply"],
+        "step": ["time", "vdac", "code7"],
+        "enable": ["time", "current", "en", "vddh", *(name for name, _ in SAFE_GATES)],
+    }[args.case]
     try:
+        if args.prefix and not re.fullmatch(r"[a-z][a-z0-9_]*_", args.prefix):
+            raise MeasureError(f"prefix {args.prefix!r} is not a lower-case word ending in _")
+        table = read(args.table, columns)
+        if args.window:
+            (_, start, stop), = windows.parse([["span", *args.window]])
+            table = windows.cut(table, start, stop)
         if args.case == "ready":
-            table = read(args.table, ["time", "current", "en", "cath"])
             ready, charge = ready_time(table["time"], table["current"], table["en"], table["cath"])
-            report({"ready_us": ready * 1e6, "powerup_charge_pc": charge * 1e12})
+            figures = {"ready_us": ready * 1e6, "powerup_charge_pc": charge * 1e12}
         elif args.case == "loss":
-            table = read(args.table, ["time", "current", "vdd", "supply"])
             mean, peak, charge = supply_loss(table["time"], table["current"], table["vdd"], table["supply"])
-            report({"vddh_without_vdd_ua": mean * 1e6, "peak_vddh_without_vdd_ma": peak * 1e3, "charge_without_vdd_pc": charge * 1e12})
+            figures = {"vddh_without_vdd_ua": mean * 1e6, "peak_vddh_without_vdd_ma": peak * 1e3, "charge_without_vdd_pc": charge * 1e12}
         elif args.case == "step":
-            table = read(args.table, ["time", "vdac", "code7"])
             rise, fall = step_time(table["time"], table["vdac"], table["code7"], 0.01)
-            report({"code_up_us": rise * 1e6, "code_down_us": fall * 1e6})
+            figures = {"code_up_us": rise * 1e6, "code_down_us": fall * 1e6}
         else:
-            names = [name for name, _ in SAFE_GATES]
-            table = read(args.table, ["time", "current", "en", "vddh", *names])
             delay, charge = safe_time(table["time"], table["current"], table["en"], table["vddh"], table)
-            report({"safe_delay_us": delay * 1e6, "charge_after_enable_pc": charge * 1e12})
+            figures = {"safe_delay_us": delay * 1e6, "charge_after_enable_pc": charge * 1e12}
+        report({args.prefix + name: value for name, value in figures.items()})
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

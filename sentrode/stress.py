@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sentrode import rawfile
+from sentrode import rawfile, windows
 from sentrode.table import MeasureError, report
 
 HV_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -142,6 +142,8 @@ def main(argv=None):
     parser.add_argument("raw", nargs="?", help="ngspice raw file with the node voltages")
     parser.add_argument("--instance", default="xdut")
     parser.add_argument("--supply", default="vddh", help="node of the HV supply, against which the excess is taken")
+    parser.add_argument("--window", nargs=3, action="append", default=[], metavar=("NAME", "START", "STOP"),
+                        help="take the figures over this span alone, in us, and print them under NAME_")
     parser.add_argument("--saves", nargs="*", metavar="VECTOR", help="print .save cards for the HV terminals and these vectors instead")
     args = parser.parse_args(argv)
     try:
@@ -150,12 +152,18 @@ def main(argv=None):
             return 0
         if not args.raw:
             raise MeasureError("no raw file given")
-        found = worst(hv_devices(args.netlist, args.instance), rawfile.read(args.raw), args.supply.lower())
-        report({"hv_vgs_max": found["vgs"][0], "hv_vds_max": found["vds"][0],
-                "hv_excess_v": found["beyond_supply"][0], "rail_excess_v": found["beyond_rails"][0]})
-        print(f"largest V_GS in {found['vgs'][1]}, largest V_DS in {found['vds'][1]}")
-        print(f"largest excess over the supply in {found['beyond_supply'][1] or 'no device'}, "
-              f"beyond the rails at {found['beyond_rails'][1] or 'no node'}")
+        spans = windows.parse(args.window)
+        devices = hv_devices(args.netlist, args.instance)
+        vectors = rawfile.read(args.raw)
+        for name, start, stop in spans or [("", None, None)]:
+            found = worst(devices, windows.cut(vectors, start, stop) if name else vectors, args.supply.lower())
+            prefix = f"{name}_" if name else ""
+            report({f"{prefix}hv_vgs_max": found["vgs"][0], f"{prefix}hv_vds_max": found["vds"][0],
+                    f"{prefix}hv_excess_v": found["beyond_supply"][0], f"{prefix}rail_excess_v": found["beyond_rails"][0]})
+            where = f"{name}: " if name else ""
+            print(f"{where}largest V_GS in {found['vgs'][1]}, largest V_DS in {found['vds'][1]}")
+            print(f"{where}largest excess over the supply in {found['beyond_supply'][1] or 'no device'}, "
+                  f"beyond the rails at {found['beyond_rails'][1] or 'no node'}")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

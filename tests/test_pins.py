@@ -74,3 +74,24 @@ def test_missing_and_garbled_raw_fail(tmp_path):
     garbled = tmp_path / "garbled.raw"
     garbled.write_text(GARBLED)
     assert pins.main([str(garbled)]) == 1
+
+
+@pytest.mark.parametrize("act_peak, ret_peak", [(0.05, 0.18), (0.18, 0.05)])
+def test_each_window_keeps_its_own_pins(tmp_path, capsys, act_peak, ret_peak):
+    # e_act spikes at 2 us and dips at 4 us, e_ret spikes at 6 us and dips at 8 us
+    raw = tmp_path / "run.raw"
+    write_raw(raw, waves(act_peak, ret_peak, act_dip=0.12, ret_dip=0.03))
+    assert pins.main([str(raw), "--window", "early", "0", "5", "--window", "late", "5", "10"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["early_e_act_above_supply_v"]) == pytest.approx(act_peak, abs=1e-9)
+    assert float(printed["early_e_ret_above_supply_v"]) == pytest.approx(-0.3, abs=1e-9)
+    assert float(printed["late_e_ret_above_supply_v"]) == pytest.approx(ret_peak, abs=1e-9)
+    assert float(printed["early_e_act_below_ground_v"]) == pytest.approx(0.12, abs=1e-9)
+    assert float(printed["late_e_act_below_ground_v"]) == pytest.approx(-3.0, abs=1e-9)
+    assert float(printed["late_e_ret_below_ground_v"]) == pytest.approx(0.03, abs=1e-9)
+
+
+def test_window_outside_the_run_fails(tmp_path):
+    raw = tmp_path / "run.raw"
+    write_raw(raw, waves(0.1, 0.1))
+    assert pins.main([str(raw), "--window", "late", "5", "12"]) == 1

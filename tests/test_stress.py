@@ -155,3 +155,45 @@ def test_figures_are_printed(tmp_path, netlist, capsys):
     printed = capsys.readouterr().out
     assert "hv_excess_v = 0.2\n" in printed
     assert "rail_excess_v = 0.4\n" in printed
+
+
+def two_events(first, second):
+    """out rises above a 3 V supply by first at 0.5 us and by second at 1.5 us; mid dips 0.3 V below ground at 1.2 us."""
+    time = np.linspace(0, 2e-6, 201)
+    out = np.full(201, 2.0)
+    out[50], out[150] = 3.0 + first, 3.0 + second
+    mid = np.full(201, 1.0)
+    mid[120] = -0.3
+    return {"time": time, "in": np.full(201, 1.0), "out": out, "xdut.mid": mid, "vddh": np.full(201, 3.0)}
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.1), (0.1, 0.4)])
+def test_each_window_keeps_its_own_excess(tmp_path, netlist, capsys, first, second):
+    raw = tmp_path / "run.raw"
+    write_raw(raw, two_events(first, second))
+    assert stress.main([str(netlist), str(raw), "--window", "early", "0", "1", "--window", "late", "1", "2"]) == 0
+    figures = printed(capsys)
+    assert figures["early_hv_excess_v"] == pytest.approx(first, abs=1e-6)
+    assert figures["early_rail_excess_v"] == pytest.approx(first, abs=1e-6)
+    assert figures["late_hv_excess_v"] == pytest.approx(second, abs=1e-6)
+    # the dip below ground belongs to the late window alone
+    assert figures["late_rail_excess_v"] == pytest.approx(max(second, 0.3), abs=1e-6)
+    assert "hv_excess_v" not in figures
+
+
+def test_window_beyond_the_run_fails(tmp_path, netlist, capsys):
+    raw = tmp_path / "run.raw"
+    write_raw(raw, two_events(0.4, 0.1))
+    assert stress.main([str(netlist), str(raw), "--window", "early", "0", "1", "--window", "late", "1", "3"]) == 1
+    assert "does not cover" in capsys.readouterr().err
+
+
+def test_overlapping_windows_fail(tmp_path, netlist, capsys):
+    raw = tmp_path / "run.raw"
+    write_raw(raw, two_events(0.4, 0.1))
+    assert stress.main([str(netlist), str(raw), "--window", "early", "0", "1.2", "--window", "late", "1", "2"]) == 1
+    assert "overlap" in capsys.readouterr().err

@@ -1,54 +1,0 @@
-* sentrode start-up after a power cycle: both supplies down, VDDH, then VDD, then EN and a code-100 pulse
-
-.param vdd=3.3 vddl=1.2
-* Sparse 1.3 orders this matrix badly at the slow corner and spends most of the run factoring, so KLU
-.options method=gear reltol=1e-4 klu
-
-.include ../build/netlist/sentrode.spice
-.include sequencer_drive.inc
-.include ../build/save/whole.inc
-.save i(vsense) i(vddh) v(en) v(cath) v(e_act) v(e_ret)
-
-* up together and enabled, so that the power cycle starts from a running circuit
-vddh vddh 0 pwl(0 0 2u {vdd} 12u {vdd} 14u 0 18u 0 20u {vdd})
-vddl vddl 0 pwl(0 0 2u {vddl} 12u {vddl} 14u 0 22u 0 24u {vddl})
-vbuffer vbuffer 0 pwl(0 0 2u {vddl} 12u {vddl} 14u 0 22u 0 24u {vddl})
-* the reference is on only while VDDH is up, as one powered from VDDH would be
-iref vddh iref pwl(0 0 2u 0 2.1u 5u 12u 5u 12.1u 0 20u 0 20.1u 5u)
-
-vclock clock_source 0 pulse(0 {vddl} 500n 5n 5n 495n 1u)
-vreset reset_source 0 pwl(0 0 4.2u 0 4.205u {vddl} 11.2u {vddl} 11.205u 0 25.2u 0 25.205u {vddl})
-ven en_source 0 pwl(0 0 2u {vddl} 11u {vddl} 11.005u 0 29u 0 29.005u {vddl})
-vtrig trig_source 0 pwl(0 0 29.2u 0 29.205u {vddl} 30.2u {vddl} 30.205u 0)
-.param code_in=100
-.include code_source.inc
-
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer_startup.vvp"]
-
-xdut vddh vddl 0 iref en code0 code1 code2 code3 code4 code5 code6 code7
-+ cath anod dump short e_act e_ret sentrode
-
-relectrode e_act electrode_mid 2k
-celectrode electrode_mid electrode_ret 100n
-vsense electrode_ret e_ret 0
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran 50n 89u
-write startup_reverse.raw
-
-* the ready time counts from the second EN edge
-let current = i(vsense)
-let en = v(en)
-let cath = v(cath)
-wrdata startup_reverse.txt current en cath
-
-let vddh_current = -1000 * i(vddh)
-meas tran peak_vddh_ma max vddh_current
-meas tran e_act_max max v(e_act)
-meas tran e_ret_max max v(e_ret)
-meas tran e_act_min min v(e_act)
-meas tran e_ret_min min v(e_ret)
-.endc
-.end

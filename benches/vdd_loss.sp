@@ -1,52 +1,0 @@
-* sentrode with VDD lost for 10 us during the cathodic phase of a code-100 pulse, VDDH kept
-
-.param vdd=3.3 vddl=1.2
-* Sparse 1.3 orders this matrix badly at the slow corner and spends most of the run factoring, so KLU
-.options method=gear reltol=1e-4 klu
-
-.include ../build/netlist/sentrode.spice
-.include sequencer_drive.inc
-.include ../build/save/whole.inc
-.save i(vsense) i(vddh) v(vddl) v(e_act) v(e_ret)
-
-* the sequencer and its buffers keep their own supply, so only the IP loses VDD
-vddh vddh 0 pwl(0 0 2u {vdd})
-vddl vddl 0 pwl(0 0 2u {vddl} 25u {vddl} 26u 0 35u 0 37u {vddl})
-vbuffer vbuffer 0 pwl(0 0 2u {vddl})
-* the reference starts once VDDH is up, as one powered from VDDH would
-iref vddh iref pwl(0 0 2u 0 2.1u 5u)
-
-* cathodic phase from 18.5 to 38.5 us
-vclock clock_source 0 pulse(0 {vddl} 500n 5n 5n 495n 1u)
-vreset reset_source 0 pwl(0 0 4.2u 0 4.205u {vddl})
-ven en_source 0 pwl(0 0 2u {vddl})
-vtrig trig_source 0 pwl(0 0 10.2u 0 10.205u {vddl} 11.2u {vddl} 11.205u 0)
-.param code_in=100
-.include code_source.inc
-
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer_startup.vvp"]
-
-xdut vddh vddl 0 iref en code0 code1 code2 code3 code4 code5 code6 code7
-+ cath anod dump short e_act e_ret sentrode
-
-relectrode e_act electrode_mid 2k
-celectrode electrode_mid electrode_ret 100n
-vsense electrode_ret e_ret 0
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran 50n 70u
-write vdd_loss.raw
-
-let current = i(vsense)
-let vdd = v(vddl)
-let supply = -i(vddh)
-wrdata vdd_loss.txt current vdd supply
-
-meas tran e_act_max max v(e_act)
-meas tran e_ret_max max v(e_ret)
-meas tran e_act_min min v(e_act)
-meas tran e_ret_min min v(e_ret)
-.endc
-.end
