@@ -36,9 +36,6 @@ vsense electrode_ret e_ret 0
 .control
 set wr_singlescale
 set wr_vecnames
-* the bridges make ngspice lower trtol from 7 to 1 for the whole circuit, which this bench's figures
-* do not need; the node stress, which does, is measured in the startup bench
-set xtrtol=7
 tran 50n 116u 0 250n
 let current = i(vsense)
 let cath = v(cath)

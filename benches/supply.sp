@@ -32,8 +32,6 @@ vsense electrode_ret e_ret 0
 
 * cathodic phase from 20.5 to 50.5 us, settled over the last 20 us
 .control
-* trtol back at ngspice's 7 from the 1 that the bridges impose, as in the pulse bench
-set xtrtol=7
 tran 50n 52u 0 250n
 meas tran ivddh avg i(vddh) from=30u to=50u
 meas tran ivdd avg i(vddl) from=30u to=50u

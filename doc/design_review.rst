@@ -54,8 +54,8 @@ that run is not built yet.
      - The kit's own I/O cells run the same devices at 3.0 to 3.6 V with
        full-swing gates. No node is boosted above VDDH or below VSS, and the
        op-amp outputs are clamped near 2 V.
-     - pulse and startup benches print the largest HV V_GS and V_DS and the
-       pin voltages
+     - the startup bench prints the largest HV V_GS and V_DS and the pin
+       voltages for each of its events
    * - R5
      - The level shifter is weakest at sf, -20 C, VDD 1.08 V and VDDH 3.6 V,
        a pairing no corner makes. A bridge gate stuck on after CATHODIC puts DC
@@ -188,7 +188,7 @@ run gives a figure, the figure comes from the schematic netlists.
      - The bridge's level shifters and its short request are enabled by ENH
        as well as by the VDD-present detector, so EN low forces the safe
        state in the HV domain.
-     - enable_drop bench with the project's own rows enable_safe (0.2 us) and
+     - EN drop in the startup bench with the project's own rows enable_safe (0.2 us) and
        enable_charge; hbridge block bench (safe within 15 ns at tt, ss, ff
        and sf)
    * - C6
@@ -231,7 +231,9 @@ run gives a figure, the figure comes from the schematic netlists.
      - The clock reaches the sequencer's bridge through 1 kOhm into a flop's
        load instead of a kit buffer, the whole-circuit decks factor with KLU,
        the start-up bench is split into one bench for each case, and the
-       linearity bench spends fewer points at its code edges.
+       linearity bench spends fewer points at its code edges. The cases later
+       went back into one run, each measured over its own span, with a clock
+       source that costs few steps.
      - CI time of the landing
    * - C10
      - The linearity bench's samples ran ahead of the operating points by up
@@ -262,9 +264,10 @@ dump for about 150 ns after DUMP falls, the same case settled in 0.55 us with
 Node stress
 -----------
 
-The pulse and start-up benches print how far any HV device's \|V_GS\| or \|V_DS\|
-goes beyond VDDH and how far any node goes beyond a rail, and the project holds
-both to 0.2 V at every corner. The faults below were found with those figures
+The start-up bench prints how far any HV device's \|V_GS\| or \|V_DS\| goes
+beyond VDDH and how far any node goes beyond a rail over each of its events, the
+plain code-100 pulse among them, and the project holds both to 0.2 V at every
+corner. The faults below were found with those figures
 after the repairs of the second review. The notes "Nodes beyond the rails in
 the pulse bench" and "Nodes beyond the rails while the supplies come up and go
 down" record each attempt.
@@ -306,7 +309,7 @@ down" record each attempt.
      - risks silicon
      - Clamps gated by ENH_N on the bias nodes and by ENB on X and Y, and a
        5x5 um capacitor on EN_SOURCE.
-     - enable_drop at ss and ff
+     - EN drop in the startup bench at ss, tt and ff
    * - S5
      - With EN low, the DAC's C nodes floated near 1.1 V and followed a
        falling VDDH to -2.2 V at ff, and interlock stack nodes to -1.8 V and
@@ -314,7 +317,7 @@ down" record each attempt.
      - risks silicon
      - C nodes held at VSS and S nodes, RA and VC at VDDH while the DAC is off;
        stack nodes held by NMOS to VSS or by a held-off PMOS diode to VDDH.
-     - startup_reverse at ss, tt and ff
+     - power cycle in the startup bench at ss, tt and ff
    * - S6
      - When VDD returned in a cathodic phase, CATH_HN fell with both devices of
        the HIGH_PRE stack off and pulled its nodes to -0.35 V at ff, and the
@@ -323,7 +326,7 @@ down" record each attempt.
      - 1/0.6 um keepers on the second stack nodes, gated by CATH_H and ANOD_H,
        6x6 um capacitors on the first, and 12/0.5 um pull-ups on the low
        sides' gates.
-     - vdd_loss at ss, tt and ff
+     - VDD loss in the startup bench at ss, tt and ff
    * - S7
      - With the DAC's power-down holds, releasing the C nodes at EN rising
        took them to -0.34 V while VC fell, so the bit-0 cascode saw 0.37 V
@@ -331,7 +334,7 @@ down" record each attempt.
      - risks silicon
      - The C nodes are held until VC has come down (a NAND of ENH and
        VC_DOWN), with the ENH device at the rail end of its stack.
-     - pulse, enable_drop and vdd_loss at ss, tt and ff
+     - pulse, EN drop and VDD loss in the startup bench at ss, tt and ff
    * - S8
      - While VDD ramps up before VDDH, HV gates driven from VDD (the
        VDD-present detector, the shifters' inputs, DUMP) sit at VDD with VDDH

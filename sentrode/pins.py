@@ -50,7 +50,7 @@ def main(argv=None):
                 figures[f"{prefix}{pin}_below_ground_v"] = low
             report(figures)
             for pin, (_, high_time, _, low_time) in found.items():
-                print(f"{pin} highest at {high_time * 1e6:.4f} us, lowest at {low_time * 1e6:.4f} us")
+                print(f"{prefix}{pin} highest at {high_time * 1e6:.4f} us, lowest at {low_time * 1e6:.4f} us")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
