@@ -30,12 +30,11 @@ took 1,902 s in one transient, and the five benches that replaced them took 116,
 Supply events in one run
 ------------------------
 
-The split left 22 whole-circuit runs in CI, 107 minutes of wall time summed over
-them with eight side by side, against a share of 50 core-minutes of the CI
-budget. Every supply-event bench powered up from zero and ran a first pulse
-before its event, and the pulse bench ran twice at each corner, once at VDDH
-3.0 V for the specification's rows and once at the corner's own VDDH for the
-node stress.
+The split left 22 whole-circuit runs in CI, 70 core-minutes of user CPU (see
+"CPU time" below), against a share of 50 core-minutes of the CI budget. Every
+supply-event bench powered up from zero and ran a first pulse before its event,
+and the pulse bench ran twice at each corner, once at VDDH 3.0 V for the
+specification's rows and once at the corner's own VDDH for the node stress.
 
 The start-up bench now runs all supply events in one transient at the corner's
 own VDDH, after one power-up, and the post step measures each event over its
@@ -61,8 +60,8 @@ whole-circuit simulations in place of 22: the start-up bench and the pulse bench
 at ss, tt and ff, and the supply bench at tt.
 
 The power cycle runs before the VDD loss and the EN drop. In the first order
-that was run it came last. Both of those events end a cathodic phase's current
-early and leave up to 0.1 V on the electrode, which decays with its 200 us time
+that was run it came last. Both of those events take charge out of a cathodic
+phase and leave up to 0.1 V on the electrode, which decays with its 200 us time
 constant, and with that charge the power cycle at ss gave 1.248 V of device and
 node excess on DUMP_SOURCE, against 1.004 V and 0.772 V in its own bench. Run
 straight after the plain pulse it gives 1.004 V and 0.772 V again.
@@ -79,8 +78,9 @@ step to a tenth and regrows it by doubling, and the 5 fF held the steps near
 cut the integration order but not the step. Between events the run now takes 18
 time points per microsecond against 60 before.
 
-The edges are now exact. The sequencer sees each rising edge 1 ns after it
-starts, 0.5 ns after the pin crosses half the supply. With the pulse source,
+The edges are now exact. The sequencer sees each edge at its end, 1 ns after it
+starts and 0.5 ns after the pin crosses half the supply, unless another event
+puts a time point inside it. With the pulse source,
 steps that depended on the circuit's own activity placed the sampled edge up to
 a nanosecond apart, and in the pulse bench at VDDH 3.0 V the cathodic phase came
 out 1.01 ns shorter than the anodic one at tt and 1.26 ns shorter at ff. Now
@@ -136,29 +136,31 @@ CPU time
 --------
 
 User CPU from GNU time around ``signoff sim`` of each run, post step included,
-on the shared machine, each run once. The whole circuit is simulated with the
+on the shared machine, and the accepted time points of each run. The whole circuit is simulated with the
 core extracted and the bias, DAC and bridge as schematics. The pulse at the
-slow corner's own VDDH is the same simulation as the one at 3.0 V.
+slow corner's own VDDH is the same simulation as the one at 3.0 V. The pulse
+bench at ss was run more than once, and its second run before and its second
+run after ran side by side, 254 s against 198 s.
 
-==========================  ========================  ========================  ========================
-run                         ss, -20 C, 3.0 V          tt, 27 C, 3.3 V           ff, 85 C, 3.6 V
-==========================  ========================  ========================  ========================
-before: pulse at 3.0 V      239 s, 13,708 points      198 s, 13,550 points      223 s, 13,356 points
-before: pulse at own VDDH   (same run as above)       226 s, 13,593 points      229 s
-before: startup             160 s, 10,300 points      155 s                     151 s
-before: startup_reverse     267 s, 14,286 points      285 s                     263 s
-before: vdd_loss            242 s, 13,403 points      265 s                     254 s
-before: enable_drop         151 s, 7,255 points       111 s                     132 s
-before: code_step           122 s, 5,722 points       96 s                      80 s
-before: supply                                        115 s, 7,604 points
-after: startup              634 s, 36,439 points      631 s                     642 s
-after: pulse at 3.0 V       149 to 213 s, 8,923       135 s, 8,552 points       153 s, 8,304 points
-after: supply                                         139 s, 5,497 points
-==========================  ========================  ========================  ========================
+=========================  ======================  ======================  ======================
+run                        ss, -20 C, 3.0 V        tt, 27 C, 3.3 V         ff, 85 C, 3.6 V
+=========================  ======================  ======================  ======================
+before: pulse at 3.0 V     239, 254 s; 13,708      198 s; 13,550           223 s; 13,356
+before: pulse at own VDDH  same run as at 3.0 V    226 s; 13,593           229 s; 13,533
+before: startup            160 s; 10,300           155 s; 10,225           151 s; 10,131
+before: startup_reverse    267 s; 14,286           285 s; 14,007           263 s; 13,813
+before: vdd_loss           242 s; 13,403           265 s; 13,009           254 s; 12,838
+before: enable_drop        151 s; 7,255            111 s; 6,987            132 s; 6,896
+before: code_step          122 s; 5,722            96 s; 5,524             80 s; 5,475
+before: supply                                     115 s; 7,604
+after: startup             634 s; 36,439           631 s; 35,626           642 s; 34,881
+after: pulse at 3.0 V      149, 198, 213 s; 8,923  135 s; 8,552            153 s; 8,304
+after: supply                                      139 s; 5,497
+=========================  ======================  ======================  ======================
 
 The runs before took 4,200 s together, 70 core-minutes, in 22 runs, and the
 seven runs after take about 2,500 s, 42 core-minutes. Counted at the slow
-corner's times for every corner, with the slower of the two pulse runs, they
+corner's times for every corner, with the slowest pulse run, they
 take 2,680 s, 45 core-minutes.
 
 Every figure of these benches moved by less than a tenth of its margin at ss,
