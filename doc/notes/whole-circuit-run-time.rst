@@ -91,6 +91,10 @@ The maximum step is 250 ns in the pulse, supply and start-up benches, where
 ngspice chose 50 ns from the print step. No figure is read from the flat
 stretches that this affects.
 
+The review decks maxwidth and windup take the same clock from the shared drive
+file and were not run again. The dump_early deck keeps its own drive with the
+clock through a kit buffer.
+
 What was tried
 --------------
 
