@@ -1,11 +1,10 @@
 * sequencer under d_cosim, driving the IP through kit buffers
 * the bench defines vbuffer, reset_source, trig_source, en_source and code_source0 to 7
 
-* 1 MHz clock, rising at 0.5 us and every 1 us after, with 1 ns edges behind its 1 kOhm source
-* resistance. It reaches only the sequencer's bridge, which draws no current. The XSPICE square
-* source marks its edges as temporary breakpoints, where a pulse source's breakpoints cut the next
-* step to a tenth, and a flop's 5 fF on the pin (5 ps) held the solver to picosecond steps after
-* every edge; both took three of every four time steps between the phase edges.
+* 1 MHz clock rising at 0.5 us, with 1 ns edges behind its 1 kOhm source resistance; the sequencer's
+* bridge draws no current, so the pin carries no load. The XSPICE square source marks its edges as
+* temporary breakpoints and leaves the step alone, where a pulse source cut it to a tenth after
+* every corner and a flop's 5 fF on the pin then held it near 16 ps.
 aclock 0 clock_source clock_generator
 .model clock_generator square(cntl_array=[-1 1] freq_array=[1e6 1e6] out_low=0 out_high={vddl}
 + duty_cycle=0.5 rise_time=1n fall_time=1n)
