@@ -23,4 +23,4 @@ With the grown op-amp the main loop crosses over at 0.26 to 0.43 MHz at code 255
 Against separate operating points on the schematic the samples lag by up to 0.035 LSB at tt, 0.008 LSB at ss and 0.061 LSB at ff, at code 255, and the lag grows with the code, so the best-fit line takes most of it; the holds were kept, since settling to 0.01 LSB at ff would take about half again the simulated time.
 In the CI run of commit 893c7e6 each linearity run took 270 to 345 s with eight runs side by side; KLU gave the same samples to 1e-6 LSB at tt, ss, ff and one mismatch sample in 191 to 215 s with two runs side by side, against 257 s for the default solver at tt, and the deck now uses it.
 
-The holds were later lengthened to 2.3 us + 8 us/sqrt(code) after a lead-in of 20 us at code 1, which puts the samples within 0.005 LSB of the operating points at tt, ss, ff and two mismatch samples (Linearity bench within its CPU share).
+The holds were later lengthened to 2.3 us + 8 us/sqrt(code) after a lead-in of 20 us at code 1, which brings the samples to within 0.0051 LSB of the operating points at tt, ss, ff and two mismatch samples (Linearity bench within its CPU share).
