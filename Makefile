@@ -9,7 +9,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
-BLOCKS := sentrode_levelshift sentrode_dac_levelshift sentrode_vddsense sentrode_interlock sentrode_bias sentrode_dac sentrode_opamp sentrode_sink sentrode_cascode sentrode_outstage sentrode_core sentrode_hbridge sentrode
+BLOCKS := sentrode_levelshift sentrode_dac_levelshift sentrode_trim_levelshift sentrode_vddsense sentrode_interlock sentrode_bias sentrode_dac sentrode_opamp sentrode_sink sentrode_cascode sentrode_outstage sentrode_core sentrode_hbridge sentrode
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv

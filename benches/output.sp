@@ -30,7 +30,16 @@ rc5 code_drive code5 1k
 rc6 code_drive code6 1k
 rc7 code_drive code7 1k
 
-xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 sentrode_bias
+* trim pins at code 0, each through 1 kOhm
+vtrim trim_source 0 0
+rtrim0 trim_source trim0 1k
+rtrim1 trim_source trim1 1k
+rtrim2 trim_source trim2 1k
+rtrim3 trim_source trim3 1k
+rtrim4 trim_source trim4 1k
+rtrim5 trim_source trim5 1k
+
+xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 trim0 trim1 trim2 trim3 trim4 trim5 sentrode_bias
 xdac code0 code1 code2 code3 code4 code5 code6 code7 ib_dac enh vdac vdd vddh 0 sentrode_dac
 xcore vdac sink vset ib_main ib_servo enh 0 vddh 0 sentrode_core
 

@@ -25,8 +25,17 @@ vtrig trig_source 0 pwl(0 0 29.2u 0 29.205u {vddl} 30.2u {vddl} 30.205u 0)
 
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer_startup.vvp"]
 
+* trim pins at code 0, each through 1 kOhm
+vtrim trim_source 0 0
+rtrim0 trim_source trim0 1k
+rtrim1 trim_source trim1 1k
+rtrim2 trim_source trim2 1k
+rtrim3 trim_source trim3 1k
+rtrim4 trim_source trim4 1k
+rtrim5 trim_source trim5 1k
+
 xdut vddh vddl 0 iref en code0 code1 code2 code3 code4 code5 code6 code7
-+ cath anod dump short e_act e_ret sentrode
++ cath anod dump short e_act e_ret trim0 trim1 trim2 trim3 trim4 trim5 sentrode
 
 relectrode e_act electrode_mid 2k
 celectrode electrode_mid electrode_ret 100n

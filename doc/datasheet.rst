@@ -75,6 +75,9 @@ Pins
    * - E_ACT, E_RET
      - VDDH
      - active and return electrode
+   * - TRIM0 to TRIM5
+     - VDD
+     - full-scale trim in two's complement, TRIM5 the sign, static
 
 In the safe state both high sides, both low sides and the dump are off and
 both shorts are on. The bridge enters it while VDD is absent or EN is low,
@@ -171,6 +174,106 @@ given by full_scale_spread, set mostly by the random offset between the two
 op-amps' inputs (about 1.1 % for each millivolt). On the extracted core that
 span is -2.26 to +2.67 %, inside the 5 % that the project holds it to. INL is
 taken after the best-fit gain and offset are removed.
+
+Full-scale trim
+---------------
+
+Six static pins TRIM0 to TRIM5 scale the DAC's reference current IB_DAC, and
+with it every DAC unit and the DAC's cascode bias, so INL and DNL in LSB do not
+change. The sink, the replica and their loops do not see the trim. The code is
+two's complement with TRIM5 as the sign. Code 0 leaves full scale as it is, and
+each step adds about 0.27 % of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Code
+     - TRIM5 to TRIM0
+     - Full scale against code 0, tt
+   * - -32
+     - 100000
+     - -8.58 %
+   * - -1
+     - 111111
+     - -0.27 %
+   * - 0
+     - 000000
+     - 0
+   * - +1
+     - 000001
+     - +0.27 %
+   * - +31
+     - 011111
+     - +8.31 %
+
+The trim is set once for each chip at test. Full scale is measured at code 255
+with the sink output at 1.5 V, 27 C and VDDH 3.3 V, and the code nearest
+2.55 mA is kept. The trim bench (``sentrode/trim.py``) does the same on the
+bias, the DAC and the core, steps all 64 codes in one transient, and then runs
+the kept code at -20 C, 3.0 V and at 85 C, 3.6 V. Its figures, on the schematic
+bias and DAC with the core extracted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - 20 samples, tt
+   * - range at -32, %
+     - -8.58
+     - -8.56
+     - -8.61
+     - -8.69 to -8.53
+   * - range at +31, %
+     - +8.31
+     - +8.31
+     - +8.31
+     - +8.25 to +8.40
+   * - steps, % of full scale
+     - 0.265 to 0.276
+     - 0.251 to 0.272
+     - 0.263 to 0.297
+     - 0.223 to 0.320
+   * - steps that do not rise
+     - 0
+     - 0
+     - 0
+     - 0
+   * - kept code
+     - 0
+     - 0
+     - 0
+     - -8 to +9
+   * - residual against 2.55 mA, %
+     - +0.020
+     - +0.001
+     - +0.040
+     - -0.098 to +0.120
+   * - drift at the extremes, %
+     - -0.053, +0.045
+     - -0.053, +0.045
+     - -0.053, +0.046
+     - -0.231 to +0.192
+   * - supply at code 255, trim 0 and +31, uA
+     - 114.97, 119.37
+     - 114.96, 119.36
+     - 114.98, 119.38
+     -
+   * - supply added by the trim, uA
+     - 4.82
+     - 4.82
+     - 4.82
+     - 4.77 to 4.85
+
+Each leg is steered between the DAC and a dump to VDDH, so a trim code below
++31 draws the current of its off legs from VDDH, 0.42 uA at code 0. The added
+supply counts that current together with the rise of the DAC's current at
++31. The level shifters draw no static current. While VDD is absent the bias is
+off, so the state of the trim pins does not matter.
 
 Sequencer
 ---------

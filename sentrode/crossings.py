@@ -67,6 +67,13 @@ BENCHES = {
         Figure("t_force_ns", high=50, unit="ns", target="switching time"),
         Figure("powerup_max_v", unit="V"),
     )),
+    "trim_levelshift": ("benches/blocks/trim_levelshift.sp", (
+        Figure("t_rise_ns", high=50, unit="ns", target="switching time"),
+        Figure("t_fall_ns", high=50, unit="ns", target="switching time"),
+        Figure("swing_pct", low=99, unit="%", target="full swing"),
+        Figure("i_static_na", high=1, unit="nA", target="no static current"),
+        Figure("below_vss_v", unit="V"),
+    )),
     "hbridge": ("benches/blocks/hbridge.sp", (
         Figure("r_on_high_ohm", high=60, unit="Ohm", target="switch resistance"),
         Figure("r_on_low_ohm", high=60, unit="Ohm", target="switch resistance"),

@@ -76,7 +76,8 @@ TRANSISTORS = SUPPLIES + """iref 0 iref 5u
 ven en 0 {vddl}
 vpower pwr_ok 0 {vdd}
 vcode code 0 {vddl}
-""" + "".join(f"rcode{bit} code code{bit} 1k\n" for bit in range(8)) + """xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 sentrode_bias
+""" + "".join(f"rcode{bit} code code{bit} 1k\n" for bit in range(8)) + """vtrim trim 0 0
+""" + "".join(f"rtrim{bit} trim trim{bit} 1k\n" for bit in range(6)) + """xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 trim0 trim1 trim2 trim3 trim4 trim5 sentrode_bias
 xdac """ + CODE_PINS + """ ib_dac enh vdac vdd vddh 0 sentrode_dac
 xcore vdac sink vset ib_main ib_servo enh 0 vddh 0 sentrode_core
 vsink sink 0 1.5

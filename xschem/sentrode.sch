@@ -15,8 +15,14 @@ C {lab_pin.sym} 100 40 0 1 {name=l7 lab=IB_SERVO}
 C {lab_pin.sym} 100 80 0 1 {name=l8 lab=ENH}
 C {lab_pin.sym} -20 -140 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 20 -140 0 1 {name=l10 lab=VDDH}
-C {lab_pin.sym} 0 140 0 0 {name=l11 lab=VSS}
-T {IREF mirror, R_SET and bias currents} -80 280 0 0 0.25 0.25 {}
+C {lab_pin.sym} 0 380 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} -100 120 0 0 {name=l66 lab=TRIM0}
+C {lab_pin.sym} -100 160 0 0 {name=l67 lab=TRIM1}
+C {lab_pin.sym} -100 200 0 0 {name=l68 lab=TRIM2}
+C {lab_pin.sym} -100 240 0 0 {name=l69 lab=TRIM3}
+C {lab_pin.sym} -100 280 0 0 {name=l70 lab=TRIM4}
+C {lab_pin.sym} -100 320 0 0 {name=l71 lab=TRIM5}
+T {IREF mirror, R_SET, bias currents and trim} -80 420 0 0 0.25 0.25 {}
 C {xschem/sentrode_dac.sym} 500 0 0 0 {name=x2}
 C {lab_pin.sym} 400 -180 0 0 {name=l12 lab=CODE0}
 C {lab_pin.sym} 400 -140 0 0 {name=l13 lab=CODE1}
@@ -114,3 +120,9 @@ C {iopin.sym} -400 150 0 0 {name=p16 lab=E_RET}
 C {iopin.sym} -400 180 0 0 {name=p17 lab=VDDH}
 C {iopin.sym} -400 210 0 0 {name=p18 lab=VDD}
 C {iopin.sym} -400 240 0 0 {name=p19 lab=VSS}
+C {ipin.sym} -400 270 0 0 {name=p20 lab=TRIM0}
+C {ipin.sym} -400 300 0 0 {name=p21 lab=TRIM1}
+C {ipin.sym} -400 330 0 0 {name=p22 lab=TRIM2}
+C {ipin.sym} -400 360 0 0 {name=p23 lab=TRIM3}
+C {ipin.sym} -400 390 0 0 {name=p24 lab=TRIM4}
+C {ipin.sym} -400 420 0 0 {name=p25 lab=TRIM5}

@@ -60,6 +60,24 @@ T {E_ACT} 95 -86 0 1 0.2 0.2 {}
 B 5 117.5 -42.5 122.5 -37.5 {name=E_RET dir=inout}
 L 4 120 -40 100 -40 {}
 T {E_RET} 95 -46 0 1 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=TRIM0 dir=in}
+L 4 120 0 100 0 {}
+T {TRIM0} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=TRIM1 dir=in}
+L 4 120 40 100 40 {}
+T {TRIM1} 95 34 0 1 0.2 0.2 {}
+B 5 117.5 77.5 122.5 82.5 {name=TRIM2 dir=in}
+L 4 120 80 100 80 {}
+T {TRIM2} 95 74 0 1 0.2 0.2 {}
+B 5 117.5 117.5 122.5 122.5 {name=TRIM3 dir=in}
+L 4 120 120 100 120 {}
+T {TRIM3} 95 114 0 1 0.2 0.2 {}
+B 5 117.5 157.5 122.5 162.5 {name=TRIM4 dir=in}
+L 4 120 160 100 160 {}
+T {TRIM4} 95 154 0 1 0.2 0.2 {}
+B 5 117.5 197.5 122.5 202.5 {name=TRIM5 dir=in}
+L 4 120 200 100 200 {}
+T {TRIM5} 95 194 0 1 0.2 0.2 {}
 P 4 5 -100 -260 100 -260 100 260 -100 260 -100 -260 {}
 T {@symname} -40 -280 0 0 0.3 0.3 {}
 T {@name} -40 265 0 0 0.2 0.2 {}

@@ -22,7 +22,16 @@ RP PWR_OK_SOURCE PWR_OK 1k
 VE EN_SOURCE 0 pwl(0 0 4u 0 4.01u {vdd} 16u {vdd} 16.01u 0 22u 0 22.01u {vdd})
 RE EN_SOURCE EN 1k
 
-X1 IREF EN PWR_OK VSET IB_DAC IB_MAIN IB_SERVO ENH VDD VDDH VSS sentrode_bias
+* trim pins at code 0, each through 1 kOhm
+VTRIM TRIM_SOURCE 0 0
+RTRIM0 TRIM_SOURCE TRIM0 1k
+RTRIM1 TRIM_SOURCE TRIM1 1k
+RTRIM2 TRIM_SOURCE TRIM2 1k
+RTRIM3 TRIM_SOURCE TRIM3 1k
+RTRIM4 TRIM_SOURCE TRIM4 1k
+RTRIM5 TRIM_SOURCE TRIM5 1k
+
+X1 IREF EN PWR_OK VSET IB_DAC IB_MAIN IB_SERVO ENH VDD VDDH VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 sentrode_bias
 
 * loads: dac reference diode, op-amp tail diodes, enable inputs of dac and core
 VMD VDDH LOAD_DAC 0

@@ -41,7 +41,16 @@ RC6 CODE16_SOURCE CODE6 1k
 RC7 CODE7_SOURCE CODE7 1k
 VO OUT 0 pwl(0 {vout_a} 26u {vout_a} 26.1u {vout_b} 46u {vout_b} 46.1u {vout_c})
 
-X1 IREF EN PWR_OK VSET IB_DAC IB_MAIN IB_SERVO ENH VDD VDDH VSS sentrode_bias
+* trim pins at code 0, each through 1 kOhm
+VTRIM TRIM_SOURCE 0 0
+RTRIM0 TRIM_SOURCE TRIM0 1k
+RTRIM1 TRIM_SOURCE TRIM1 1k
+RTRIM2 TRIM_SOURCE TRIM2 1k
+RTRIM3 TRIM_SOURCE TRIM3 1k
+RTRIM4 TRIM_SOURCE TRIM4 1k
+RTRIM5 TRIM_SOURCE TRIM5 1k
+
+X1 IREF EN PWR_OK VSET IB_DAC IB_MAIN IB_SERVO ENH VDD VDDH VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 sentrode_bias
 VMD VDDH VDDH_DAC 0
 X2 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IB_DAC ENH OUT VDD VDDH_DAC VSS sentrode_dac
 

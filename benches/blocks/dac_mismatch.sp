@@ -48,7 +48,16 @@ RC6 CODE6_SOURCE CODE6 1k
 RC7 CODE7_SOURCE CODE7 1k
 VO OUT 0 1.0
 
-X1 IREF EN PWR_OK VSET IB_DAC IB_MAIN IB_SERVO ENH VDD VDDH VSS sentrode_bias
+* trim pins at code 0, each through 1 kOhm
+VTRIM TRIM_SOURCE 0 0
+RTRIM0 TRIM_SOURCE TRIM0 1k
+RTRIM1 TRIM_SOURCE TRIM1 1k
+RTRIM2 TRIM_SOURCE TRIM2 1k
+RTRIM3 TRIM_SOURCE TRIM3 1k
+RTRIM4 TRIM_SOURCE TRIM4 1k
+RTRIM5 TRIM_SOURCE TRIM5 1k
+
+X1 IREF EN PWR_OK VSET IB_DAC IB_MAIN IB_SERVO ENH VDD VDDH VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 sentrode_bias
 X2 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IB_DAC ENH OUT VDD VDDH VSS sentrode_dac
 
 * op-amp tail diodes on the other bias outputs

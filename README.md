@@ -15,6 +15,9 @@ through the cathodic and anodic phases and shorts the electrode between pulses.
 While the sink has no path, the bridge flags SINK_IDLE and the core holds M2's
 gate low, so the loop does not wind up between pulses.
 
+A six-bit trim, set once for each chip at test, scales the DAC's reference
+current, and with it every DAC unit, by -8.6 to +8.3 % of full scale.
+
 ```
  IREF 5 uA --> bias --> V_SET (rppd 16 kOhm) ------------+----------------+
            \-> IB_DAC --> dac --> V_DAC                   |                |
@@ -43,6 +46,7 @@ The top cell `sentrode` (`xschem/sentrode.sch`):
 | DUMP | VDD | sink current into the dump between phases, from the sequencer |
 | SHORT | VDD | both electrodes shorted to VSS, from the sequencer |
 | E_ACT, E_RET | VDDH | active and return electrode |
+| TRIM0 to TRIM5 | VDD | full-scale trim in two's complement, TRIM5 the sign; code 0 leaves full scale as it is, each step adds about 0.27 % |
 
 In the safe state both high sides, both low sides and the dump are off and both
 shorts are on. The bridge enters it while VDD is absent or EN is low.
