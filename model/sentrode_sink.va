@@ -14,6 +14,8 @@ module sentrode_sink(sink, vss, code0, code1, code2, code3, code4, code5, code6,
     parameter real v_knee = 0.05 from (0:inf);
     parameter real tau = 0.2e-6 from (0:inf);
     parameter real v_logic = 0.6;
+    parameter integer trim = 0 from [-32:31];
+    parameter real trim_step = 2.8e-3 from [0:0.01];
 
     real code, target, headroom;
 
@@ -23,8 +25,8 @@ module sentrode_sink(sink, vss, code0, code1, code2, code3, code4, code5, code6,
              + 8 * (V(code3) > v_logic) + 16 * (V(code4) > v_logic) + 32 * (V(code5) > v_logic)
              + 64 * (V(code6) > v_logic) + 128 * (V(code7) > v_logic);
 
-        // I_OUT = N * code * I_U, reached with one time constant
-        target = ratio * code * i_unit;
+        // I_OUT = N * code * I_U * (1 + trim * step), reached with one time constant
+        target = ratio * code * i_unit * (1 + trim * trim_step);
         I(level) <+ V(level) - 1e3 * target;
         I(level) <+ ddt(tau * V(level));
 

@@ -92,6 +92,24 @@ print i_fs rout v_dac
 .endc
 """
 
+# full scale at one trim code, each TRIM pin through 1 kOhm from its own level
+TRIMMED = SUPPLIES + """iref 0 iref 5u
+ven en 0 {vddl}
+vpower pwr_ok 0 {vdd}
+vcode code 0 {vddl}
+""" + "".join(f"rcode{bit} code code{bit} 1k\n" for bit in range(8)) + "".join(
+    f"vtrim{bit} trim_level{bit} 0 {{trim{bit}}}\nrtrim{bit} trim_level{bit} trim{bit} 1k\n" for bit in range(6)) + """xbias iref en pwr_ok vset ib_dac ib_main ib_servo enh vdd vddh 0 trim0 trim1 trim2 trim3 trim4 trim5 sentrode_bias
+xdac """ + CODE_PINS + """ ib_dac enh vdac vdd vddh 0 sentrode_dac
+xcore vdac sink vset ib_main ib_servo enh 0 vddh 0 sentrode_core
+vsink sink 0 1.5
+.nodeset v(vdac)=1.2 v(xcore.x)=0.08 v(xcore.y)=0.08
+.control
+op
+let i_trimmed = -i(vsink)
+print i_trimmed
+.endc
+"""
+
 UNIT = SUPPLIES + """iib ib 0 5u
 venable enh 0 {vdd}
 vone code0 0 {vddl}
@@ -119,7 +137,7 @@ print ratio
 .endc
 """
 
-MODEL = SUPPLIES + """.model sink_model sentrode_sink i_unit={i_unit} ratio={ratio} rout={rout}
+MODEL = SUPPLIES + """.model sink_model sentrode_sink i_unit={i_unit} ratio={ratio} rout={rout} trim={trim} trim_step={trim_step}
 vcode code 0 {vddl}
 nsink sink 0 code code code code code code code code sink_model
 vsink sink 0 1.5
@@ -132,6 +150,26 @@ print i_model
 """
 
 
+def trim_levels(code):
+    """Level of each TRIM pin for a code in two's complement, TRIM5 the sign."""
+    if not -32 <= code <= 31:
+        raise MeasureError(f"trim code {code} is outside -32 to 31")
+    return {f"trim{bit}": ("{vddl}" if (code & 63) >> bit & 1 else "0") for bit in range(6)}
+
+
+def trimmed(folder, code):
+    """Full scale of the transistors at one trim code."""
+    levels = trim_levels(code)
+    name = f"trim{code:+d}".replace("+", "plus").replace("-", "minus")
+    return need(simulate(folder, name, TRIMMED.format(**levels, vdd="{vdd}", vddl="{vddl}")), name, "i_trimmed")
+
+
+def model_current(folder, name, osdi, i_unit, ratio, rout, trim, trim_step):
+    body = MODEL.format(i_unit=f"{i_unit:.6e}", ratio=f"{ratio:.6g}", rout=f"{abs(rout):.6e}", trim=trim,
+                        trim_step=f"{trim_step:.6e}", osdi=osdi, vdd="{vdd}", vddl="{vddl}")
+    return need(simulate(folder, name, body), name, "i_model")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     osdi = Path("build/model/sentrode_sink.osdi").resolve()
@@ -142,10 +180,17 @@ def main():
         i_fs, rout, v_dac = (need(whole, "transistors", key) for key in ("i_fs", "rout", "v_dac"))
         i_unit = need(simulate(folder, "unit", UNIT), "unit", "i_unit")
         ratio = need(simulate(folder, "ratio", RATIO.replace("{v_dac}", f"{v_dac:.6g}")), "ratio", "ratio")
-        body = MODEL.format(i_unit=f"{i_unit:.6e}", ratio=f"{ratio:.6g}", rout=f"{abs(rout):.6e}", osdi=osdi, vdd="{vdd}", vddl="{vddl}")
-        i_model = need(simulate(folder, "model", body), "model", "i_model")
         if i_fs <= 0:
             raise MeasureError("no full-scale current in the transistors")
+
+        # the trim bench's mean step, from the ends of the trim range
+        low, high = trimmed(folder, -32), trimmed(folder, 31)
+        trim_step = (high - low) / (63 * i_fs)
+        if not 0 < trim_step < 0.01:
+            raise MeasureError(f"trim step of {trim_step * 100:.4f} % is not a trim")
+
+        i_model = model_current(folder, "model", osdi, i_unit, ratio, rout, 0, trim_step)
+        i_model_top = model_current(folder, "model_trim_top", osdi, i_unit, ratio, rout, 31, trim_step)
         report({
             "agreement_pct": abs(i_model - i_fs) / i_fs * 100,
             "fs_transistors_ma": i_fs * 1e3,
@@ -153,6 +198,8 @@ def main():
             "i_unit_na": i_unit * 1e9,
             "ratio": ratio,
             "rout_mohm": abs(rout) * 1e-6,
+            "trim_step_pct": trim_step * 100,
+            "trim_top_agreement_pct": abs(i_model_top - high) / high * 100,
         })
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

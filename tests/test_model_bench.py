@@ -48,3 +48,19 @@ def test_joiners_need_the_core(tmp_path):
     other.write_text(".subckt other A\n.ends\n")
     with pytest.raises(MeasureError, match="no subcircuit sentrode_core"):
         model_bench.joiners(other, cells)
+
+
+def test_trim_levels_in_twos_complement():
+    low = model_bench.trim_levels(-32)
+    assert [low[f"trim{bit}"] for bit in range(6)] == ["0"] * 5 + ["{vddl}"]
+    high = model_bench.trim_levels(31)
+    assert [high[f"trim{bit}"] for bit in range(6)] == ["{vddl}"] * 5 + ["0"]
+    minus_one = model_bench.trim_levels(-1)
+    assert all(level == "{vddl}" for level in minus_one.values())
+    assert model_bench.trim_levels(2)["trim1"] == "{vddl}" and model_bench.trim_levels(2)["trim0"] == "0"
+
+
+def test_trim_codes_outside_the_range_are_refused():
+    for code in (-33, 32):
+        with pytest.raises(MeasureError, match="outside"):
+            model_bench.trim_levels(code)
