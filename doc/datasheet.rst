@@ -343,6 +343,10 @@ holds every cell as a subcircuit named ``sentrode_*``. The drawn leaves
 ``make layout`` into ``build/gds/`` from one KLayout script each in
 ``layout/``.
 
+TRIM0 to TRIM5 are driven from the chip's fuses or a register in the VDD
+domain and are meant to stay still. After a change of the trim code, full scale
+settles within 0.003 % in 3 us at code 255 (trim bench, tt).
+
 The sequencer is instantiated from SystemVerilog as follows, with its code,
 phase and dump outputs wired to the pins of the same names through the chip's
 VDD-domain routing:

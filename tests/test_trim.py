@@ -173,3 +173,9 @@ def test_deck_steps_every_code_and_holds_the_best():
     assert ".nodeset v(enh)=3.3" in text
     assert text.index("best_index") < text.index("alter vheld0") < text.index("point_current")
     assert "temp=-20" in text and "temp=85" in text
+
+
+def test_nearest_takes_the_lower_code_on_a_tie():
+    current = np.arange(64, dtype=float)
+    assert trim.nearest(current, 40.5) == trim.CODES[40]
+    assert trim.nearest(current[::-1], 40.5) == trim.CODES[22]

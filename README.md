@@ -260,7 +260,7 @@ Python 3.13), and runs the kit's KLayout LVS deck on the cascode cell
 | `flow/` | the sequencer's configuration and scripts for the kit's OpenROAD flow |
 | `model/` | the Verilog-A model of the sink, compiled by OpenVAF, and a pulse deck that uses it |
 | `benches/` | ngspice decks of the specification's rows, the design review's runs (`review.toml`), and block testbenches in `benches/blocks/` |
-| `sentrode/` | measurements that ngspice's `meas` can't make (INL, DNL, settling, charge, start-up, device voltages), the model bench, the crossing runner and the results table |
+| `sentrode/` | measurements that ngspice's `meas` can't make (INL, DNL, settling, charge, start-up, device voltages), the model and trim benches, the crossing runner and the results table |
 | `tests/` | pytest cases of the measurements, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the configurations of the whole circuit (`sentrode.toml`) and of the drawn core (`core.toml`), the specification's limits (locked copies) and the list of open items |
 | `doc/` | datasheet, design review, notes on design failures, the crossing table, plots and pictures of the layouts |
