@@ -14,7 +14,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: datasheet-table datasheet-plots model-pulse layout layout-plots kpex pex lvs-cascode crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
+.PHONY: cpu-table trim-records datasheet-table datasheet-plots model-pulse layout layout-plots kpex pex lvs-cascode crossings all tools venv netlist cosim saves model test sequencer-bench sequencer-reset flow pulse pulse-plot review check clean
 
 all: tools venv netlist cosim saves model layout pex
 
@@ -198,6 +198,34 @@ datasheet-plots: all pulse-plot
 	done
 	$(PYTHON) -m sentrode.plot_output plot $(PLOT_RUNS)/output_wide $(PLOT_RUNS)/plot_output.png
 	cp $(PLOT_RUNS)/plot_transfer.png $(PLOT_RUNS)/plot_output.png $(PLOT_RUNS)/plot_loop.png doc/
+
+# the linearity bench at trim codes -32, 0 and +31 and the supply bench at +31, at typical, outside CI;
+# the datasheet's trim section records the figures
+TRIM_RUNS := build/trim_records
+
+trim-records: all
+	rm -rf $(TRIM_RUNS) && mkdir -p $(TRIM_RUNS)/decks
+	$(PYTHON) -m sentrode.trim_tie benches/linearity.sp -32 > $(TRIM_RUNS)/decks/linearity_low.sp
+	$(PYTHON) -m sentrode.trim_tie benches/linearity.sp 0 > $(TRIM_RUNS)/decks/linearity_zero.sp
+	$(PYTHON) -m sentrode.trim_tie benches/linearity.sp 31 > $(TRIM_RUNS)/decks/linearity_high.sp
+	$(PYTHON) -m sentrode.trim_tie benches/supply.sp 31 > $(TRIM_RUNS)/decks/supply_high.sp
+	signoff sim benches/trim_records.toml linearity_low linearity_zero linearity_high supply_high \
+	  --corner $(TYPICAL) --samples 0 -j 2 --out $(TRIM_RUNS)/runs > $(TRIM_RUNS)/record.txt 2>&1 \
+	  || { cat $(TRIM_RUNS)/record.txt; exit 1; }
+	cat $(TRIM_RUNS)/record.txt
+
+# user CPU of one run of each bench at ss (supply, held at typical, at tt), two at a time, for the
+# README's table; no corner bears on the logic benches, which run once
+CPU_RUNS := build/cpu
+CPU_BENCHES := output:ss_m20C_3v0 linearity:ss_m20C_3v0 pulse:ss_m20C_3v0 supply:tt_27C_3v3 loop:ss_m20C_3v0 \
+  startup:ss_m20C_3v0 model:ss_m20C_3v0 trim:ss_m20C_3v0 sequencer:tt_27C_3v3 reset:tt_27C_3v3 flow:tt_27C_3v3
+
+cpu-table: all
+	rm -rf $(CPU_RUNS) && mkdir -p $(CPU_RUNS)
+	printf '%s\n' $(CPU_BENCHES) | xargs -P 2 -I RUN sh -c 'bench=$${1%%:*} corner=$${1#*:}; \
+	  /usr/bin/time -f "$$bench $$corner user %U s, system %S s, exit %x" -o $(CPU_RUNS)/$$bench.time \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --out $(CPU_RUNS)/$$bench > $(CPU_RUNS)/$$bench.log 2>&1 || true' _ RUN
+	@cat $(CPU_RUNS)/*.time
 
 # the design review's recorded runs at typical, VDDH 3.0 V, outside CI
 review: all
