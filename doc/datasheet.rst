@@ -269,6 +269,36 @@ bias and DAC with the core extracted:
      - 4.82
      - 4.77 to 4.85
 
+The trim leaves the transfer's shape alone. ``make trim-records`` runs the
+linearity bench at trim codes -32, 0 and +31 and the whole-circuit supply bench
+at +31, at typical, on the same cells as the table above. On commit 76f8d8d it
+gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, tt
+     - -32
+     - 0
+     - +31
+   * - full scale, mA
+     - 2.3315
+     - 2.5505
+     - 2.7624
+   * - INL, LSB
+     - 0.0026
+     - 0.0020
+     - 0.0017
+   * - DNL, LSB
+     - 0.0020
+     - 0.0013
+     - 0.0009
+   * - supply at code 255, whole circuit, uA
+     -
+     - 116.0 (CI's supply bench)
+     - 120.9
+
 Each leg is steered between the DAC and a dump to VDDH, so a trim code below
 +31 draws the current of its off legs from VDDH, 0.42 uA at code 0. The added
 supply counts that current together with the rise of the DAC's current at

@@ -420,3 +420,82 @@ was not reviewed again.
      - the project's own row full_scale_spread and the four margin rows, on
        the extracted core; fault dac_bias_copy_wide, judged once its row
        passes
+
+Review of the plan for the trim
+-------------------------------
+
+The plan's sections on the per-chip trim and on CI's budget were reviewed
+before they were built, by a reader who had the specification, the plan and
+the landed netlists. T1 and T5 are built and covered. T2 to T4 concern the
+drawn bias and bridge leaves and the modes, which are not built yet, and their
+covering runs do not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - T1
+     - CI spent 222 core-minutes against 150, which is 111 minutes on a
+       2-core machine before the build and the flow, and the trim, the modes
+       and more drawn leaves would add about 90. The 23 linearity runs took
+       about 77 core-minutes, and the whole-circuit benches powered up from
+       zero once for every event, with three of every four time points spent
+       on the clock's edges.
+     - blocks the check
+     - The whole-circuit runs take the op-amp with its fingers merged (20
+       devices for 70). The supply events share one power-up in one transient
+       for each corner, each measured over its own span, and the pulse bench
+       runs only at VDDH 3.0 V. The clock source no longer cuts the time step
+       at its edges. The linearity bench takes a charge tolerance of 30 pC, so
+       the step regrows at once after a code edge. The loop bench skips plain
+       Newton before each AC operating point. The trim runs in one ngspice
+       session from stored initial guesses.
+     - CI's own wall time and user CPU, in the README's table
+   * - T2
+     - A bias leaf row that holds V_SET to 2 % of 80 mV fails at every layout,
+       since rppd's sheet resistance and temperature coefficient give 87.4 mV
+       at ss, -20 C and 72.8 mV at ff, 85 C. A bridge row over the worst
+       switch would include the dump's diode-connected PMOS, which drops about
+       2 V at full scale.
+     - blocks a row
+     - The bias leaf's row holds IB_DAC/IREF, which its layout sets, and the
+       bridge leaf's row holds the high, low and short switches.
+     - not built yet: the rows of the drawn bias and bridge leaves
+   * - T3
+     - A code step down ends on MR's subthreshold slope: 255 to 1 takes about
+       20 us to 1 %, 0 to 1 about 100 us, which no fixed gap or WARM's 8
+       cycles covers, and a fixed longer gap breaks the 6 us interphase.
+     - blocks a row
+     - The sequencer holds the sink in the dump for a time looked up by the
+       target code whenever the code falls or leaves 0, and adds nothing for
+       equal codes.
+     - not built yet: the code-step bench's steps down and the modes
+       transient
+   * - T4
+     - An asymmetric pulse lifts the return pin to VDDH + Q/C - I2 (R + R_on)
+       at its second phase: code 255 then 25 into 500 Ohm and 100 nF gives
+       +0.89 V, and the high side's drain junction conducts. The datasheet's
+       rule of T <= R C whatever the code does not hold for unequal codes.
+     - risks silicon
+     - The safe first-phase width is T1 <= R C code_second / code_in, stated in
+       the datasheet, and the modes run at the widest width that it allows.
+     - not built yet: the modes transient's pin and stress figures
+   * - T5
+     - The trim range was skewed the wrong way for a gain (-8.0 to +7.75 %,
+       where a chip at 0.924 of nominal needs +8.2 %), legs sized like the
+       bias copies would give a step sigma of about 1.2 steps at the carry from
+       -1 to 0, and a binary search would measure neither the steps nor the
+       range.
+     - risks yield
+     - 0.27 % steps from -8.6 to +8.3 %. The legs are 80.5 um long at the
+       reference's density, in strong inversion, weighted by width with each
+       width set in simulation for its narrow-width loss, and steered between
+       the DAC and a dump to VDDH so that no leg's drain floats. The trim bench
+       steps all 64 codes.
+     - the trim bench's fifteen rows at three corners and over 20 fixed-seed
+       samples, and the planted fault trim_sign_leg_true

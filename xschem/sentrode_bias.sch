@@ -351,3 +351,39 @@ C {lab_pin.sym} 1630 1650 0 0 {name=l321 lab=TOFF5}
 C {lab_pin.sym} 1670 1680 0 0 {name=l322 lab=TL5}
 C {lab_pin.sym} 1670 1650 0 1 {name=l323 lab=VDDH}
 T {0.5/0.5: dump to VDDH} 1610 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 2200 0 0 {name=M38 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 2170 0 0 {name=l324 lab=ND}
+C {lab_pin.sym} 130 2200 0 0 {name=l325 lab=TOFF0}
+C {lab_pin.sym} 170 2230 0 0 {name=l326 lab=TL0}
+C {lab_pin.sym} 170 2200 0 1 {name=l327 lab=VDDH}
+T {0.5/0.5: pass beside the switch, holds TL0 at ND} 110 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 2200 0 0 {name=M39 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 2170 0 0 {name=l328 lab=ND}
+C {lab_pin.sym} 430 2200 0 0 {name=l329 lab=TOFF1}
+C {lab_pin.sym} 470 2230 0 0 {name=l330 lab=TL1}
+C {lab_pin.sym} 470 2200 0 1 {name=l331 lab=VDDH}
+T {0.5/0.5: pass beside the switch, holds TL1 at ND} 410 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 2200 0 0 {name=M40 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 2170 0 0 {name=l332 lab=ND}
+C {lab_pin.sym} 730 2200 0 0 {name=l333 lab=TOFF2}
+C {lab_pin.sym} 770 2230 0 0 {name=l334 lab=TL2}
+C {lab_pin.sym} 770 2200 0 1 {name=l335 lab=VDDH}
+T {0.5/0.5: pass beside the switch, holds TL2 at ND} 710 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 2200 0 0 {name=M41 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1070 2170 0 0 {name=l336 lab=ND}
+C {lab_pin.sym} 1030 2200 0 0 {name=l337 lab=TOFF3}
+C {lab_pin.sym} 1070 2230 0 0 {name=l338 lab=TL3}
+C {lab_pin.sym} 1070 2200 0 1 {name=l339 lab=VDDH}
+T {0.5/0.5: pass beside the switch, holds TL3 at ND} 1010 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 2200 0 0 {name=M42 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 2170 0 0 {name=l340 lab=ND}
+C {lab_pin.sym} 1330 2200 0 0 {name=l341 lab=TOFF4}
+C {lab_pin.sym} 1370 2230 0 0 {name=l342 lab=TL4}
+C {lab_pin.sym} 1370 2200 0 1 {name=l343 lab=VDDH}
+T {0.5/0.5: pass beside the switch, holds TL4 at ND} 1310 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1650 2200 0 0 {name=M43 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1670 2170 0 0 {name=l344 lab=ND}
+C {lab_pin.sym} 1630 2200 0 0 {name=l345 lab=TON5}
+C {lab_pin.sym} 1670 2230 0 0 {name=l346 lab=TL5}
+C {lab_pin.sym} 1670 2200 0 1 {name=l347 lab=VDDH}
+T {0.5/0.5: pass beside the switch, holds TL5 at ND} 1610 2250 0 0 0.2 0.2 {}
