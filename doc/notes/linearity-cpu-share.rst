@@ -163,6 +163,16 @@ point at code 0" and left no table. Source stepping alone
 (run op_src_ss) failed at ss, and its transient operating point stopped on a
 timestep too small after singular matrices at the servo op-amp's rppd.
 
+Six pass devices added to the trim legs change the order of the mismatch
+draws, and in the CI run of commit c1e028a the code-0 operating point of
+sample 8 failed with itl1 400, itl2 200 and gminfactor 30 (dynamic and true
+gmin stepping, source stepping and the transient operating point all failed),
+so signoff voided dnl and monotonic. On that sample's deck, gminfactor 10 with
+itl1 1000 and itl2 400, or gminfactor 3 with itl1 400 and itl2 200, each found
+6.018 nA at code 0. The deck now tries gminfactor 30, 10 and 3 in turn, each
+from scratch, and keeps the first operating point that is solved. On sample 8
+the first attempt failed, the second gave 6.018 nA, and the run took 54 s.
+
 Lead-in and holds
 -----------------
 

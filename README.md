@@ -242,12 +242,15 @@ Further targets run what CI does not:
 | `make layout-plots` | draws the three leaf cells into `doc/layout_*.png` |
 | `make model-pulse` | a code-100 pulse with the Verilog-A model alone, `model/pulse.sp` |
 | `make flow` | the sequencer through the kit's OpenROAD flow |
+| `make trim-records` | the linearity bench at trim codes -32, 0 and +31 and the supply bench at +31, at typical, for the datasheet's trim section |
+| `make cpu-table` | one run of each bench at ss under GNU time, two at a time, for the CPU table below |
 
 `make check` also builds the layouts (`make layout`, one KLayout script for each
 leaf in `layout/`), extracts the sink array and the cascode cell with
 klayout-pex (`make pex`, in `build/kpex-venv` from `requirements-kpex.txt`,
-Python 3.13), and runs the kit's KLayout LVS deck on the cascode cell
-(`make lvs-cascode`), which signoff's LVS cannot read.
+Python 3.13) and the op-amp with `signoff extract`, merges each netlist's
+parallel fingers for the whole-circuit runs, and runs the kit's KLayout LVS
+deck on the cascode cell (`make lvs-cascode`), which signoff's LVS cannot read.
 
 ## Layout of the repository
 
