@@ -157,32 +157,26 @@ set tran_plot = $curplot
 
 * code 0 as an operating point, since with no DAC current the gate only leaks down in a transient.
 * It comes after the transient: a transient started after this point stopped on a timestep too small.
-* Dynamic gmin stepping at its default settings failed here in mismatch samples 3 and 19, and with a
-* factor of 30 in sample 8 once the trim legs had their pass devices, so smaller factors are tried
-* in turn. Each attempt solves the same circuit from scratch.
-option itl1=400 itl2=200
+* Gmin stepping at its default settings failed here in some mismatch samples, and so did a factor of
+* 30 once the trim legs changed the order of the draws; every ngspice error voids the run, so the one
+* attempt must solve. itl1 1000 and itl2 400 solved every corner, the 20 samples and 20 further seeds.
+option itl1=1000 itl2=400 gminfactor=10
 let vhigh = vlogic
 alter vzero dc = $&vhigh
-let zero_missed = 1
-foreach factor 30 10 3
-  if zero_missed
-    option gminfactor=$factor
-    setplot $tran_plot
-    op
-    let zero_current = -1
-    let zero_current = -i(vsink)
-    set zero_plot = $curplot
-    setplot $tran_plot
+op
+let zero_current = -1
+let zero_current = -i(vsink)
+set zero_plot = $curplot
+setplot $tran_plot
 
-    * a failed operating point leaves either no i(vsink), so the -1 stays, or no plot of its own,
-    * so the transient's whole vector is read
-    let zero = {{$zero_plot}}.zero_current
-    if length(zero) eq 1
-      if zero ne -1
-        let current[0] = zero
-        let zero_missed = 0
-      end
-    end
+* a failed operating point leaves either no i(vsink), so the -1 stays, or no plot of its own, so the
+* transient's whole vector is read
+let zero = {{$zero_plot}}.zero_current
+let zero_missed = 1
+if length(zero) eq 1
+  if zero ne -1
+    let current[0] = zero
+    let zero_missed = 0
   end
 end
 if zero_missed

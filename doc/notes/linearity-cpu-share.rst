@@ -167,11 +167,15 @@ Six pass devices added to the trim legs change the order of the mismatch
 draws, and in the CI run of commit c1e028a the code-0 operating point of
 sample 8 failed with itl1 400, itl2 200 and gminfactor 30 (dynamic and true
 gmin stepping, source stepping and the transient operating point all failed),
-so signoff voided dnl and monotonic. On that sample's deck, gminfactor 10 with
-itl1 1000 and itl2 400, or gminfactor 3 with itl1 400 and itl2 200, each found
-6.018 nA at code 0. The deck now tries gminfactor 30, 10 and 3 in turn, each
-from scratch, and keeps the first operating point that is solved. On sample 8
-the first attempt failed, the second gave 6.018 nA, and the run took 54 s.
+so signoff voided dnl and monotonic. Trying smaller factors in turn solved it
+on the second attempt, but the first attempt's error still voided the run
+(CI run of commit 10919d3). The code-0 operating point alone, from scratch, was
+then run at the three corners, the 20 samples and 20 further seeds (21 to 40)
+with three settings: itl1 400, itl2 200 and gminfactor 3 failed seed 32, while
+itl1 1000, itl2 400 and gminfactor 10, and itl1 400, itl2 200 and gminfactor 10,
+solved all 43, and the three agreed on every code-0 current within 1 pA (6.018
+nA in sample 8). The deck now uses itl1 1000, itl2 400 and gminfactor 10 in one
+attempt.
 
 Lead-in and holds
 -----------------
