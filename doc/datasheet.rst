@@ -327,7 +327,9 @@ so the bridge's controls never glitch.
    * - WARM
      - 8 cycles
      - DUMP, SHORT
-     - the sink settles into the dump at the new code; SHORT opens for the last cycle
+     - the sink settles into the dump at the new code, except after the code
+       leaves 0 or falls to a low code (design review T3); SHORT opens for the
+       last cycle
    * - CATHODIC
      - t_cath
      - CATH
@@ -347,7 +349,12 @@ so the bridge's controls never glitch.
 
 Widths are in clock cycles, and a width of zero still gives one cycle. A
 pulse starts from IDLE when trig is high while en is high, and trig is ignored
-while busy. The code is taken from code_in in IDLE and held through the pulse.
+while busy. The pulse runs at the code_in registered at the last clock edge in
+IDLE, so code_in must be set at least one clock cycle before the edge that
+samples trig. After the code leaves 0 or falls to a low code, WARM is too short
+for the sink to settle, so the first pulse at the new code fails. Its first
+phase starts away from its final current and leaves a large net charge. The
+settling hold of design review T3 is not built.
 Reset (rst_n low, asynchronous) lands in the break cycle of SHORTING. When en
 falls the sequencer ends the pulse through SHORTING at the next clock, and the
 bridge is already in its safe state within 0.03 us of EN falling (row

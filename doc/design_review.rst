@@ -474,8 +474,8 @@ covering runs do not exist yet.
      - The sequencer holds the sink in the dump for a time looked up by the
        target code whenever the code falls or leaves 0, and adds nothing for
        equal codes.
-     - not built yet: the code-step bench's steps down and the modes
-       transient
+     - failing with the shipped sequencer's fixed WARM; the hold and the
+       steps-down bench are not built
    * - T4
      - An asymmetric pulse lifts the return pin to VDDH + Q/C - I2 (R + R_on)
        at its second phase: code 255 then 25 into 500 Ohm and 100 nF gives

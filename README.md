@@ -60,7 +60,7 @@ clock):
 | rst_n | 1 | in | asynchronous reset, active low |
 | en | 1 | in | enable; low ends a pulse through one break cycle |
 | trig | 1 | in | starts a pulse from IDLE; ignored while busy |
-| code_in | 8 | in | amplitude code, followed by code while idle |
+| code_in | 8 | in | amplitude code, registered while idle; set it at least one cycle before trig |
 | t_cath, t_anod | 10 each | in | cathodic and anodic widths in clock cycles |
 | t_gap, t_short | 8 each | in | interphase and shorting widths in clock cycles |
 | code | 8 | out | DAC code to CODE0 to CODE7, held while busy |
@@ -187,10 +187,12 @@ start-up and power-cycle node-stress rows are not met after three recorded
 attempts. They stand in `signoff/pending` with their reasons, as do the
 cascode cell's LVS, which signoff cannot read (a 'tool:' row, with
 `make lvs-cascode` standing in), the return pin's lift above VDDH after three
-recorded attempts, one planted fault that no longer reaches a simulation, and
-trim, so both runs ended `SIGNOFF OPEN`. The layout fault, the two DAC faults
-and the sequencer fault were caught. The fault that ties M2's body to VSS in
-the schematic no longer reaches a simulation once M2 is drawn.
+recorded attempts, one planted fault that no longer reaches a simulation, the
+settling hold after the code leaves 0 or falls to a low code (design review
+T3), which is not built, and trim, so both runs ended `SIGNOFF OPEN`. The
+layout fault, the two DAC faults and the sequencer fault were caught. The
+fault that ties M2's body to VSS in the schematic no longer reaches a
+simulation once M2 is drawn.
 
 The run took 35 minutes on 8 cores, above the 30 that CI aims at, and about
 222 core-minutes of simulation (about 111 minutes on 2 cores), most of it in
