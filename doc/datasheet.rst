@@ -158,7 +158,7 @@ Electrical characteristics
 The table below gives every row of the specification and of the project, as
 the least, typical (tt, 27 C, VDDH 3.3 V) and largest value over the three
 corners of one run of ``make check`` (``.ci/run`` on a clean clone of commit
-a3225ce): tt at 27 C and VDDH 3.3 V, ss at -20 C and 3.0 V, ff
+79e973e): tt at 27 C and VDDH 3.3 V, ss at -20 C and 3.0 V, ff
 at 85 C and 3.6 V, with fast or slow resistors and capacitors to match. Rows
 with mismatch give the span over 20 fixed-seed samples at typical. The
 netlist column says what was simulated. In ``signoff/sentrode.toml`` the
@@ -171,8 +171,10 @@ the DAC and the bridge are schematics with estimated wire loads. In
 
 Full scale is untrimmed. Over the 20 mismatch samples its error has the span
 given by full_scale_spread, set mostly by the random offset between the two
-op-amps' inputs (about 1.1 % for each millivolt). On the extracted core that
-span is -2.26 to +2.67 %, inside the 5 % that the project holds it to. INL is
+op-amps' inputs. On the extracted core, in the same run, that span is -4.07 to
++3.33 % (sigma 1.23 %), inside the 5 % that the project holds it to; the
+offset between X and Y has a sigma of 0.88 mV over the same samples, and full
+scale moves about 1.3 % for each millivolt of it. INL is
 taken after the best-fit gain and offset are removed.
 
 Full-scale trim
@@ -212,7 +214,7 @@ with the sink output at 1.5 V, 27 C and VDDH 3.3 V, and the code nearest
 2.55 mA is kept. The trim bench (``sentrode/trim.py``) does the same on the
 bias, the DAC and the core, steps all 64 codes in one transient, and then runs
 the kept code at -20 C, 3.0 V and at 85 C, 3.6 V. Its figures, on the schematic
-bias and DAC with the core extracted:
+bias and DAC with the core extracted, from the same run of ``make check``:
 
 .. list-table::
    :header-rows: 1
@@ -226,18 +228,18 @@ bias and DAC with the core extracted:
    * - range at -32, %
      - -8.58
      - -8.56
-     - -8.61
-     - -8.69 to -8.53
+     - -8.60
+     - -8.64 to -8.53
    * - range at +31, %
      - +8.31
      - +8.31
      - +8.31
-     - +8.25 to +8.40
+     - +8.26 to +8.36
    * - steps, % of full scale
-     - 0.265 to 0.276
-     - 0.251 to 0.272
-     - 0.263 to 0.297
-     - 0.223 to 0.320
+     - 0.262 to 0.276
+     - 0.251 to 0.273
+     - 0.260 to 0.295
+     - 0.221 to 0.322
    * - steps that do not rise
      - 0
      - 0
@@ -247,17 +249,17 @@ bias and DAC with the core extracted:
      - 0
      - 0
      - 0
-     - -8 to +9
+     - -7 to +9
    * - residual against 2.55 mA, %
      - +0.020
      - +0.001
      - +0.040
-     - -0.098 to +0.120
+     - -0.123 to +0.133
    * - drift at the extremes, %
      - -0.053, +0.045
      - -0.053, +0.045
-     - -0.053, +0.046
-     - -0.231 to +0.192
+     - -0.053, +0.045
+     - -0.243 to +0.267
    * - supply at code 255, trim 0 and +31, uA
      - 114.97, 119.37
      - 114.96, 119.36
@@ -411,8 +413,8 @@ Plots
 
 The plots were made by ``make datasheet-plots`` on commit 2d322af, with the
 op-amps, the sink array and the cascode cell extracted and the bias, the DAC
-and the bridge from their schematics. The pulse plot comes from the code-100 pulse at
-typical and VDDH 3.0 V in the run of ``make check`` on commit a3225ce.
+and the bridge from their schematics. The pulse plot comes from the code-100
+pulse at typical and VDDH 3.0 V in the run of ``make check`` on commit 79e973e.
 
 .. figure:: plot_transfer.png
 

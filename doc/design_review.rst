@@ -426,9 +426,10 @@ Review of the plan for the trim
 
 The plan's sections on the per-chip trim and on CI's budget were reviewed
 before they were built, by a reader who had the specification, the plan and
-the landed netlists. T1 and T5 are built and covered. T2 to T4 concern the
+the landed netlists. T1 and T5 are built and covered. T2 and T4 concern the
 drawn bias and bridge leaves and the modes, which are not built yet, and their
-covering runs do not exist yet.
+covering runs do not exist yet. T3's hold is not built, and the shipped
+sequencer fails its case. Each of the three stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

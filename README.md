@@ -71,9 +71,8 @@ clock):
 ## Results
 
 Every figure below comes from one run of `make check` (`.ci/run` on a clean
-clone of commit a3225ce, with an empty HOME). Later commits change only
-documents and the typical parameters that `model/pulse.sp` types in, which
-no row reads. The core is drawn: in `signoff/sentrode.toml` the op-amps come from
+clone of commit 79e973e, with an empty HOME). Later commits change only
+documents. The core is drawn: in `signoff/sentrode.toml` the op-amps come from
 signoff's own extraction of their layout, and the sink array and the cascode
 cell from klayout-pex with parallel fingers merged, while the bias, the DAC and
 the H-bridge are schematics with estimated wire loads and the sequencer runs in
@@ -86,47 +85,62 @@ written by `python3 -m sentrode.results CONFIG VALUES`, from the run's
 
 | row | unit | limit | tt 27 C, VDDH 3.3 V | ss -20 C, VDDH 3.0 V | ff 85 C, VDDH 3.6 V |
 |---|---|---|---|---|---|
-| rout | MOhm | >= 1 | 202.2 | 300.2 | 56.68 |
-| compliance | % | <= 1 | 0.0001355 | 0.0001092 | 0.0004751 |
-| full_scale | % | <= 10 (stretch) | 0.002039 | 7.843e-05 | 0.005529 |
-| inl | LSB | <= 2 | 0.004747 | 0.002054 | 0.01093 |
-| dnl | LSB | <= 0.9 | 0.437 |  |  |
-| inl_mismatch | LSB | <= 2 (stretch) | 0.3851 |  |  |
+| rout | MOhm | >= 1 | 196.6 | 323.6 | 56.55 |
+| compliance | % | <= 1 | 0.000142 | 0.0001026 | 0.0004646 |
+| full_scale | % | <= 10 (stretch) | 0.02004 | 0.05027 | 0.08765 |
+| inl | LSB | <= 2 | 0.002045 | 0.0006626 | 0.003989 |
+| dnl | LSB | <= 0.9 | 0.2733 |  |  |
+| inl_mismatch | LSB | <= 2 (stretch) | 0.4175 |  |  |
 | monotonic | steps | <= 0 | 0 |  |  |
-| settling | us | <= 1.5 | 0.3251 | 0.2474 | 0.407 |
-| net_charge | % | <= 0.5 | 0.02035 | 0.01832 | 0.02475 |
-| net_charge_stretch | % | <= 0.1 (stretch) | 0.02035 | 0.01832 | 0.02475 |
-| function_typical | % | <= 3 | 0.01583 |  |  |
-| function | % | <= 20 | 0.01583 | 0.01409 | 0.01902 |
-| supply_current | uA | <= 200 | 116 |  |  |
-| phase_margin_code1 | deg | >= 50 | 101.4 | 106.1 | 91.08 |
-| phase_margin_code255 | deg | >= 50 | 91.14 | 95.72 | 88.14 |
-| replica_margin_code1 | deg | >= 50 | 64.91 | 62.79 | 64.51 |
-| replica_margin_code255 | deg | >= 50 | 82.14 | 93.21 | 74 |
-| startup | us | <= 20 | 8.81 | 8.751 | 8.892 |
-| model_agreement | % | <= 2 | 0.0014 | 0.0004952 | 0.009619 |
+| settling | us | <= 1.5 | 0.3192 | 0.2474 | 0.4064 |
+| net_charge | % | <= 0.5 | 0.02074 | 0.01755 | 0.02534 |
+| net_charge_stretch | % | <= 0.1 (stretch) | 0.02074 | 0.01755 | 0.02534 |
+| function_typical | % | <= 3 | 0.002207 |  |  |
+| function | % | <= 20 | 0.002207 | 0.06436 | 0.06335 |
+| supply_current | uA | <= 200 | 116.5 |  |  |
+| phase_margin_code1 | deg | >= 50 | 99.92 | 105 | 89.57 |
+| phase_margin_code255 | deg | >= 50 | 90.66 | 95.16 | 87.73 |
+| replica_margin_code1 | deg | >= 50 | 62.29 | 61.18 | 61.11 |
+| replica_margin_code255 | deg | >= 50 | 80.96 | 91.81 | 73.03 |
+| startup | us | <= 20 | 8.808 | 8.748 | 8.879 |
+| model_agreement | % | <= 2 | 0.01939 | 0.05071 | 0.07245 |
 | sequencer_bench | checks | <= 0 | 0 |  |  |
 | sequencer_reset | outputs | <= 0 | 0 |  |  |
 | slack_slow | ns | >= 0 | 0.601 |  |  |
 | slack_fast | ns | >= 0 | 0.192 |  |  |
 | routing | violations | <= 0 | 0 |  |  |
-| full_scale_spread | % | 3 sigma within -5 and 5 | -2.26 to 2.67 |  |  |
-| idle_supply | uA | <= 200 | 115.7 | 115.8 | 115.7 |
-| startup_reverse | us | <= 20 | 8.813 | 8.749 | 8.892 |
-| vdd_loss_supply | uA | <= 200 | 5.107 | 5.088 | 5.158 |
-| enable_safe | us | <= 0.2 | 0.02413 | 0.02594 | 0.02402 |
-| enable_charge | pC | <= 200 | 23.55 | 22.35 | 25.9 |
-| code_step_up | us | <= 8 | 1.693 | 1.48 | 2.142 |
-| pulse_device_excess | V | <= 0.2 | 0.1928 | 0.1816 | 0.1897 |
-| pulse_rail_excess | V | <= 0.2 | 0.1928 | 0.1816 | 0.1897 |
+| full_scale_spread | % | 3 sigma within -5 and 5 | -4.07 to 3.33 |  |  |
+| idle_supply | uA | <= 200 | 116.2 | 116.1 | 116.2 |
+| startup_reverse | us | <= 20 | 8.812 | 8.748 | 8.89 |
+| vdd_loss_supply | uA | <= 200 | 5.11 | 5.091 | 5.163 |
+| enable_safe | us | <= 0.2 | 0.02418 | 0.02594 | 0.02397 |
+| enable_charge | pC | <= 200 | 24.3 | 23.07 | 26.6 |
+| code_step_up | us | <= 8 | 1.731 | 1.486 | 2.124 |
+| pulse_device_excess | V | <= 0.2 | 0.1918 | 0.1813 | 0.1894 |
+| pulse_rail_excess | V | <= 0.2 | 0.1918 | 0.1813 | 0.1894 |
 | startup_device_excess | V | <= 0.2 | 1.2 | 1.08 | 1.32 |
 | startup_rail_excess | V | <= 0.2 | 1.2 | 1.08 | 1.32 |
-| startup_reverse_device_excess | V | <= 0.2 | 0.8997 | 1.003 | 0.7984 |
-| startup_reverse_rail_excess | V | <= 0.2 | 0.6824 | 0.7719 | 0.7984 |
-| vdd_loss_device_excess | V | <= 0.2 | 0.1933 | 0.1817 | 0.1921 |
-| vdd_loss_rail_excess | V | <= 0.2 | 0.1933 | 0.1817 | 0.1921 |
-| enable_drop_device_excess | V | <= 0.2 | 0.1903 | 0.1789 | 0.1872 |
-| enable_drop_rail_excess | V | <= 0.2 | 0.1903 | 0.1789 | 0.1872 |
+| startup_reverse_device_excess | V | <= 0.2 | 0.9 | 1.004 | 0.7983 |
+| startup_reverse_rail_excess | V | <= 0.2 | 0.6824 | 0.7721 | 0.7983 |
+| vdd_loss_device_excess | V | <= 0.2 | 0.1933 | 0.1818 | 0.1922 |
+| vdd_loss_rail_excess | V | <= 0.2 | 0.1933 | 0.1818 | 0.1922 |
+| enable_drop_device_excess | V | <= 0.2 | 0.1904 | 0.1788 | 0.1868 |
+| enable_drop_rail_excess | V | <= 0.2 | 0.1904 | 0.1788 | 0.1868 |
+| trim_range_low | % | <= -7 | -8.578 | -8.559 | -8.6 |
+| trim_range_high | % | >= 8 | 8.309 | 8.309 | 8.31 |
+| trim_step_min | % | >= 0.125 | 0.2623 | 0.2506 | 0.2603 |
+| trim_step_max | % | <= 0.4 | 0.2757 | 0.273 | 0.2952 |
+| trim_monotonic | steps | <= 0 | 0 | 0 | 0 |
+| trim_residual | % | >= -0.25 and <= 0.25 | 0.02 | 0.001176 | 0.04039 |
+| trim_drift | % | >= -0.5 and <= 0.5 | -0.05254 | -0.05255 | -0.05253 |
+| trim_supply | uA | <= 5 | 4.821 | 4.82 | 4.822 |
+| trim_range_low_mismatch | % | <= -7 | -8.527 |  |  |
+| trim_range_high_mismatch | % | >= 8 | 8.257 |  |  |
+| trim_step_min_mismatch | % | >= 0.125 | 0.221 |  |  |
+| trim_step_max_mismatch | % | <= 0.4 | 0.3219 |  |  |
+| trim_monotonic_mismatch | steps | <= 0 | 0 |  |  |
+| trim_residual_mismatch | % | >= -0.25 and <= 0.25 | 0.1333 |  |  |
+| trim_drift_mismatch | % | >= -0.5 and <= 0.5 | 0.2673 |  |  |
 
 - rout: output resistance at code 255, least over 0.5 to 2.5 V at the sink output, extracted core.
 - compliance: largest change of I_OUT at code 255 from its value at 1.5 V, over 0.35 to 1.5 V, extracted core.
@@ -169,6 +183,21 @@ written by `python3 -m sentrode.results CONFIG VALUES`, from the run's
 - vdd_loss_rail_excess: how far any node of the circuit goes above VDDH or below VSS while VDD is lost and comes back in a code-100 cathodic phase.
 - enable_drop_device_excess: how far any HV device's |V_GS| or |V_DS| goes beyond VDDH while EN falls in a code-100 cathodic phase.
 - enable_drop_rail_excess: how far any node of the circuit goes above VDDH or below VSS while EN falls in a code-100 cathodic phase.
+- trim_range_low: full scale at trim code -32 against code 0, at code 255 and SINK at 1.5 V, 27 C and VDDH 3.3 V.
+- trim_range_high: full scale at trim code +31 against code 0, at code 255 and SINK at 1.5 V, 27 C and VDDH 3.3 V.
+- trim_step_min: smallest rise of full scale from one trim code to the next, in % of the code-0 full scale.
+- trim_step_max: largest rise of full scale from one trim code to the next, in % of the code-0 full scale.
+- trim_monotonic: trim steps from -32 to +31 whose full scale does not rise.
+- trim_residual: signed full-scale error against 2.55 mA at the trim code nearest it, at 27 C and VDDH 3.3 V.
+- trim_drift: largest signed change of full scale at the trimmed code from 27 C, 3.3 V to -20 C, 3.0 V and 85 C, 3.6 V.
+- trim_supply: current from VDDH and VDD at code 255 and trim +31 less that of the untrimmed circuit, which draws trim 0's current less what trim 0 steers into the dump.
+- trim_range_low_mismatch: full scale at trim code -32 against code 0, every fixed-seed mismatch sample at typical (over 20 fixed-seed mismatch samples).
+- trim_range_high_mismatch: full scale at trim code +31 against code 0, every fixed-seed mismatch sample at typical (over 20 fixed-seed mismatch samples).
+- trim_step_min_mismatch: smallest trim step in % of the code-0 full scale, every fixed-seed mismatch sample at typical (over 20 fixed-seed mismatch samples).
+- trim_step_max_mismatch: largest trim step in % of the code-0 full scale, every fixed-seed mismatch sample at typical (over 20 fixed-seed mismatch samples).
+- trim_monotonic_mismatch: trim steps whose full scale does not rise, every fixed-seed mismatch sample at typical (over 20 fixed-seed mismatch samples).
+- trim_residual_mismatch: signed full-scale error against 2.55 mA at the nearest trim code, every fixed-seed mismatch sample at typical (over 20 fixed-seed mismatch samples).
+- trim_drift_mismatch: largest signed change of the trimmed full scale at the temperature and supply extremes, every fixed-seed mismatch sample at typical (over 20 fixed-seed mismatch samples).
 
 The drawn core alone, in `signoff/core.toml` (the op-amps and the sink array
 from signoff's extraction, the sink with its wire resistance, the cascode cell
@@ -176,30 +205,49 @@ from klayout-pex; bias and DAC as schematics):
 
 | row | unit | limit | tt 27 C, VDDH 3.3 V | ss -20 C, VDDH 3.0 V | ff 85 C, VDDH 3.6 V |
 |---|---|---|---|---|---|
-| rout | MOhm | >= 1 | 198 | 334 | 56.7 |
+| rout | MOhm | >= 1 | 197.9 | 322.1 | 56.62 |
 
 - rout: output resistance at code 255, least over 0.5 to 2.5 V at the sink output, extracted core.
 
 Every row of the specification is met at every corner with the core drawn
-and extracted, and so is the project's full-scale spread, -2.26 to +2.67 %
-over the 20 mismatch samples with the op-amps' input stages grown. The
-start-up and power-cycle node-stress rows are not met after three recorded
-attempts. They stand in `signoff/pending` with their reasons, as do the
-cascode cell's LVS, which signoff cannot read (a 'tool:' row, with
-`make lvs-cascode` standing in), the return pin's lift above VDDH after three
-recorded attempts, one planted fault that no longer reaches a simulation, the
-settling hold after the code leaves 0 or falls to a low code (design review
-T3), which is not built, and trim, so both runs ended `SIGNOFF OPEN`. The
-layout fault, the two DAC faults and the sequencer fault were caught. The
-fault that ties M2's body to VSS in the schematic no longer reaches a
-simulation once M2 is drawn.
+and extracted, and so are the project's full-scale spread, -4.07 to +3.33 %
+over the 20 mismatch samples, and the trim rows. The start-up and
+power-cycle node-stress rows are not met after three recorded attempts. They
+stand in `signoff/pending` with their reasons, as do the cascode cell's LVS,
+which signoff cannot read (a 'tool:' row, with `make lvs-cascode` standing
+in), the return pin's lift above VDDH after three recorded attempts, one
+planted fault that no longer reaches a simulation, and three parts of the
+design review that are not built: the settling hold after the code leaves 0
+or falls to a low code (T3), the drawn bias and bridge leaves with their rows
+(T2) and the modes with their transient (T4). So both runs ended
+`SIGNOFF OPEN`. The layout fault, the two DAC faults, the trim fault and the
+sequencer fault were caught. The fault that ties M2's body to VSS in the
+schematic no longer reaches a simulation once M2 is drawn.
 
-The run took 35 minutes on 8 cores, above the 30 that CI aims at, and about
-222 core-minutes of simulation (about 111 minutes on 2 cores), most of it in
-the 23 linearity runs and the whole-circuit benches. The run of commit 7c20a6e
-took 27 minutes and 169 core-minutes. On this machine a code-100 pulse at tt
-took 362 s with the earlier op-amp and 356 s with the grown one, side by side,
-so the longer run does not come from the grown op-amp.
+The run took 18 minutes 20 s on 8 cores and 84 minutes of user CPU under
+`time` (0.6 minutes of system time), inside the 30 minutes that CI aims at and
+the 150 core-minutes it is held to; on 2 cores that CPU alone takes at least
+42 minutes.
+
+User CPU of one run of each bench, from `make cpu-table` on commit 79e973e
+(GNU time around `signoff sim`, post step included, two runs at a time), with
+the number of runs of each in that CI run (corners and mismatch samples).
+The startup run exits 1 on its four node-stress rows, which stand in
+`signoff/pending`; every other run exits 0.
+
+| bench | corner | user CPU, s | runs in CI |
+|---|---|---|---|
+| startup | ss | 624.8 | 3 |
+| pulse | ss | 144.5 | 3 |
+| supply | tt (held at typical) | 91.5 | 1 |
+| flow | none (its own Liberty corners) | 86.1 | 1 |
+| loop | ss | 83.4 | 3 |
+| linearity | ss | 64.0 | 23 |
+| model | ss | 20.7 | 3 |
+| trim | ss | 18.4 | 23 |
+| output | ss | 12.7 | 23 |
+| sequencer | none (RTL) | 1.2 | 1 |
+| reset | none (RTL) | 1.1 | 1 |
 
 The datasheet, `doc/datasheet.rst`, gives the pins, ratings, the
 characteristics of this run with their least, typical and largest values, the
@@ -208,7 +256,7 @@ the ranges that the signoff corners do not pair are in `doc/crossings.rst`, and
 the design review with the findings of both reviews, the node stress and the
 layout in `doc/design_review.rst`.
 
-![code-100 pulse at typical, VDDH 3.0 V, core extracted, from the CI run of commit a3225ce](doc/pulse_typical.png)
+![code-100 pulse at typical, VDDH 3.0 V, core extracted, from the CI run of commit 79e973e](doc/pulse_typical.png)
 
 ## Use
 
@@ -245,7 +293,7 @@ Further targets run what CI does not:
 | `make model-pulse` | a code-100 pulse with the Verilog-A model alone, `model/pulse.sp` |
 | `make flow` | the sequencer through the kit's OpenROAD flow |
 | `make trim-records` | the linearity bench at trim codes -32, 0 and +31 and the supply bench at +31, at typical, for the datasheet's trim section |
-| `make cpu-table` | one run of each bench at ss under GNU time, two at a time, for the CPU table below |
+| `make cpu-table` | one run of each bench at ss under GNU time, two at a time, for the CPU table under Results |
 
 `make check` also builds the layouts (`make layout`, one KLayout script for each
 leaf in `layout/`), extracts the sink array and the cascode cell with
